@@ -1,0 +1,84 @@
+Rutlaf calibration and response
+.include ../circuits/rutlaf.spice
+.include ../circuits/cal_sar.spice
+
+.param hold=0 held_code=32
+.param period={1/32768} ten=20u
+
+* Supply and references
+vsupply vdd 0 {vdd}
+iiref 0 iref dc 100n
+vstep_source step_source 0 50m
+rstep step_source vstep 1k
+vthr_source thr_source 0 400m
+rthr thr_source vthr 10k
+
+* Input tone through the source resistance
+vsignal signal 0 dc 0.6 ac 1 sin(0.6 50m 1k)
+rsource signal vin 10k
+
+* ADC sampling capacitor in track
+cadc vout 0 2p
+
+* Enable and a clock that the host stops once done is seen
+ven_source en_source 0 pwl(0 0 {ten} 0 {ten+10n} {vdd})
+ren en_source en 1k
+vclk_free clk_free 0 pulse(0 {vdd} {period/2} 10n 10n {period/2-10n} {period})
+bclk clk_source 0 v = v(clk_free) * (v(done) < {0.5*vdd} ? 1 : 0)
+rclk clk_source clk 1k
+cclk clk 0 5f
+
+xdut vin vout iref vstep vthr run rep_on az intg strobe code5 code4 code3 code2 code1 code0 cmp vdd 0 rutlaf
+
+* Logic in the loop, or the code held for the small-signal runs
+.if (hold == 0)
+xlogic clk en cmp run rep_on az intg strobe done code5 code4 code3 code2 code1 code0 vdd 0 cal_sar
+.else
+vrun run 0 {vdd}
+vrep_on rep_on 0 0
+vaz az 0 0
+vintg intg 0 0
+vstrobe strobe 0 0
+vdone done 0 {vdd}
+vcode5 code5 0 {vdd*(floor(held_code/32)-2*floor(held_code/64))}
+vcode4 code4 0 {vdd*(floor(held_code/16)-2*floor(held_code/32))}
+vcode3 code3 0 {vdd*(floor(held_code/8)-2*floor(held_code/16))}
+vcode2 code2 0 {vdd*(floor(held_code/4)-2*floor(held_code/8))}
+vcode1 code1 0 {vdd*(floor(held_code/2)-2*floor(held_code/4))}
+vcode0 code0 0 {vdd*(held_code-2*floor(held_code/2))}
+.endif
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* Calibrate from en, then hold a 1 kHz tone
+tran 100n 6.5m 0 2u
+let supply_current = -i(vsupply)
+let vdd_level = v(vdd)
+wrdata cal_tran.txt v(clk) v(en) v(done) v(vin) v(vout) supply_current vdd_level
+let last = length(time) - 1
+let half = vdd_level[0] / 2
+let final_code = 32*(v(code5)[last] gt half) + 16*(v(code4)[last] gt half) + 8*(v(code3)[last] gt half)
+let final_code = final_code + 4*(v(code2)[last] gt half) + 2*(v(code1)[last] gt half) + (v(code0)[last] gt half)
+echo final code $&final_code
+
+* Hold the final code for the DC and AC runs
+alterparam hold=1
+alterparam held_code=$&final_code
+reset
+op
+wrdata cal_dc.txt v(vin) v(vout)
+ac dec 100 1 100k
+let gain_db = db(v(vout) / v(vin))
+wrdata cal_ac.txt gain_db
+
+* Repeat the AC run at the centre code
+alterparam held_code=32
+reset
+ac dec 100 1 100k
+let gain_db = db(v(vout) / v(vin))
+wrdata cal_ac32.txt gain_db
+.endc
+
+.end

@@ -1,0 +1,43 @@
+Rutlaf distortion after calibration
+.include ../circuits/rutlaf.spice
+.include ../circuits/cal_sar.spice
+
+.param period={1/32768} ten=20u
+
+* Supply and references
+vsupply vdd 0 {vdd}
+iiref 0 iref dc 100n
+vstep_source step_source 0 50m
+rstep step_source vstep 1k
+vthr_source thr_source 0 400m
+rthr thr_source vthr 10k
+
+* 100 mV peak-to-peak at 1 kHz through the source resistance
+vsignal signal 0 dc 0.6 sin(0.6 50m 1k)
+rsource signal vin 10k
+
+* ADC sampling capacitor in track
+cadc vout 0 2p
+
+* Enable and a clock that the host stops once done is seen
+ven_source en_source 0 pwl(0 0 {ten} 0 {ten+10n} {vdd})
+ren en_source en 1k
+vclk_free clk_free 0 pulse(0 {vdd} {period/2} 10n 10n {period/2-10n} {period})
+bclk clk_source 0 v = v(clk_free) * (v(done) < {0.5*vdd} ? 1 : 0)
+rclk clk_source clk 1k
+cclk clk 0 5f
+
+xdut vin vout iref vstep vthr run rep_on az intg strobe code5 code4 code3 code2 code1 code0 cmp vdd 0 rutlaf
+xlogic clk en cmp run rep_on az intg strobe done code5 code4 code3 code2 code1 code0 vdd 0 cal_sar
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* Calibrate, then record the tone on a fine step
+tran 100n 7.5m 0 1u
+let vdd_level = v(vdd)
+wrdata thd_tran.txt v(done) v(vin) v(vout) vdd_level
+.endc
+
+.end

@@ -1,0 +1,196 @@
+"""Measurement tests"""
+
+import math
+import pathlib
+import sys
+import tempfile
+import unittest
+
+HERE = pathlib.Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE.parent / "scripts"))
+
+import measure  # noqa: E402
+
+CASES = HERE / "cases"
+
+
+def load(name):
+    return measure.read_table(CASES / name)
+
+
+def chebyshev_db(frequency, passband=8812.8, order=5, ripple=0.1):
+    epsilon = math.sqrt(10 ** (ripple / 10) - 1)
+    x = frequency / passband
+    t = math.cos(order * math.acos(x)) if x <= 1 else math.cosh(order * math.acosh(x))
+    return 20 * math.log10(0.5 / math.sqrt(1 + epsilon ** 2 * t ** 2))
+
+
+class CutoffTest(unittest.TestCase):
+
+    def test_first_order(self):
+        table = load("ac_rc_10k.txt")
+        expected = 1e4 * math.sqrt(10 ** 0.3 - 1)
+        self.assertAlmostEqual(measure.f3db(table["frequency"], table["gain_db"]) / expected, 1.0, delta=5e-4)
+
+    def test_chebyshev(self):
+        table = load("ac_chebyshev5.txt")
+        epsilon = math.sqrt(10 ** 0.01 - 1)
+        expected = 8812.8 * math.cosh(math.acosh(math.sqrt(10 ** 0.3 - 1) / epsilon) / 5)
+        self.assertAlmostEqual(measure.f3db(table["frequency"], table["gain_db"]) / expected, 1.0, delta=5e-4)
+
+    def test_reference_is_one_hertz(self):
+        table = load("ac_chebyshev5.txt")
+        gain = table["gain_db"].copy()
+        gain[table["frequency"] < 0.5] -= 20.0
+        self.assertAlmostEqual(measure.f3db(table["frequency"], table["gain_db"]), measure.f3db(table["frequency"], gain), delta=1.0)
+
+    def test_never_falls(self):
+        table = load("ac_flat.txt")
+        with self.assertRaises(measure.MeasureError):
+            measure.f3db(table["frequency"], table["gain_db"])
+
+    def test_backwards_sweep_refused(self):
+        table = load("ac_rc_10k_reversed.txt")
+        with self.assertRaises(measure.MeasureError):
+            measure.f3db(table["frequency"], table["gain_db"])
+
+
+class RippleTest(unittest.TestCase):
+
+    def test_chebyshev_ripple(self):
+        table = load("ac_chebyshev5.txt")
+        self.assertAlmostEqual(measure.ripple_db(table["frequency"], table["gain_db"]), 0.1, delta=2e-3)
+
+    def test_falling_passband(self):
+        table = load("ac_rc_10k.txt")
+        self.assertAlmostEqual(measure.ripple_db(table["frequency"], table["gain_db"]), 10 * math.log10(1.64), delta=1e-3)
+
+    def test_rising_passband(self):
+        table = load("ac_peaking.txt")
+        peak = 0.3 - 10 * math.log10(1 + 0.4 ** 8)
+        start = 0.3 * math.exp(-(math.log10(8000) / 0.4) ** 2)
+        self.assertAlmostEqual(measure.ripple_db(table["frequency"], table["gain_db"]), peak - start, delta=2e-3)
+
+
+class AttenuationTest(unittest.TestCase):
+
+    def test_first_order(self):
+        table = load("ac_rc_10k.txt")
+        self.assertAlmostEqual(measure.attenuation_db(table["frequency"], table["gain_db"]), 10.0, delta=0.01)
+
+    def test_chebyshev(self):
+        table = load("ac_chebyshev5.txt")
+        expected = chebyshev_db(1.0) - chebyshev_db(30000.0)
+        self.assertAlmostEqual(measure.attenuation_db(table["frequency"], table["gain_db"]), expected, delta=0.02)
+        self.assertGreater(expected, 59.0)
+
+
+class ToneTest(unittest.TestCase):
+
+    def test_gain(self):
+        table = load("tran_tone.txt")
+        gain = measure.tone_amplitude(table["time"], table["vout"], 1000.0, 1e-3) / measure.tone_amplitude(table["time"], table["vin"], 1000.0, 1e-3)
+        self.assertAlmostEqual(20 * math.log10(gain), 20 * math.log10(0.5), delta=0.01)
+
+    def test_thd_second_larger(self):
+        table = load("tran_tone.txt")
+        expected = 20 * math.log10(math.hypot(0.01, 0.003))
+        self.assertAlmostEqual(measure.thd_db(table["time"], table["vout"], 1000.0, 1e-3), expected, delta=0.1)
+
+    def test_thd_third_larger(self):
+        table = load("tran_tone_third.txt")
+        expected = 20 * math.log10(math.hypot(0.003, 0.01))
+        self.assertAlmostEqual(measure.thd_db(table["time"], table["vout"], 1000.0, 1e-3), expected, delta=0.1)
+
+    def test_window_past_record(self):
+        table = load("tran_tone.txt")
+        with self.assertRaises(measure.MeasureError):
+            measure.thd_db(table["time"], table["vout"], 1000.0, 4e-3)
+
+
+class NoiseTest(unittest.TestCase):
+
+    def test_white(self):
+        table = load("noise_white.txt")
+        expected = 1e-6 * math.sqrt(20000 - 100)
+        self.assertAlmostEqual(measure.integrated_noise(table["frequency"], table["onoise_spectrum"]) / expected, 1.0, delta=1e-3)
+
+    def test_flicker(self):
+        table = load("noise_flicker.txt")
+        expected = 1e-5 * math.sqrt(math.log(200))
+        self.assertAlmostEqual(measure.integrated_noise(table["frequency"], table["onoise_spectrum"]) / expected, 1.0, delta=1e-3)
+
+    def test_short_sweep(self):
+        table = load("noise_short.txt")
+        with self.assertRaises(measure.MeasureError):
+            measure.integrated_noise(table["frequency"], table["onoise_spectrum"])
+
+
+class CycleTest(unittest.TestCase):
+
+    def test_rising_edges(self):
+        table = load("tran_cycles.txt")
+        self.assertEqual(measure.cycles(table["time"], table["clk"], table["en"], table["done"], 1.2), 37)
+
+    def test_done_never_rises(self):
+        table = load("tran_no_done.txt")
+        with self.assertRaises(measure.MeasureError):
+            measure.cycles(table["time"], table["clk"], table["en"], table["done"], 1.2)
+
+
+class PowerTest(unittest.TestCase):
+
+    def test_after_done(self):
+        table = load("tran_power.txt")
+        power = measure.mean_power(table["time"], table["supply_current"], 1.2, 1.1e-3, 2e-3)
+        self.assertAlmostEqual(power * 1e6, 2.4, delta=1e-3)
+
+    def test_window_across_done(self):
+        table = load("tran_power.txt")
+        power = measure.mean_power(table["time"], table["supply_current"], 1.2, 0.5e-3, 1.5e-3)
+        self.assertAlmostEqual(power * 1e6, 7.2, delta=0.01)
+
+    def test_short_window(self):
+        table = load("tran_power.txt")
+        with self.assertRaises(measure.MeasureError):
+            measure.mean_power(table["time"], table["supply_current"], 1.2, 1.1e-3, 1.25e-3)
+
+
+class InputTest(unittest.TestCase):
+
+    def write(self, text):
+        folder = tempfile.mkdtemp(prefix="rutlaf-measure-")
+        path = pathlib.Path(folder) / "table.txt"
+        path.write_text(text)
+        return path
+
+    def test_missing_file(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.read_table(CASES / "no_such_case.txt")
+
+    def test_garbled_number(self):
+        path = self.write("frequency gain_db\n1 0\n10 zero\n100 -1\n")
+        with self.assertRaises(measure.MeasureError):
+            measure.read_table(path)
+
+    def test_short_row(self):
+        path = self.write("frequency gain_db\n1 0\n10\n100 -1\n")
+        with self.assertRaises(measure.MeasureError):
+            measure.read_table(path)
+
+    def test_missing_column(self):
+        table = load("ac_rc_10k.txt")
+        with self.assertRaises(measure.MeasureError):
+            measure.column(table, "onoise_spectrum")
+
+    def test_empty_file(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.read_table(self.write(""))
+
+    def test_bench_without_results(self):
+        folder = tempfile.mkdtemp(prefix="rutlaf-measure-")
+        self.assertEqual(measure.main(["measure.py", "cal", folder]), 1)
+
+
+if __name__ == "__main__":
+    unittest.main(verbosity=2)
