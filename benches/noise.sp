@@ -36,7 +36,7 @@ xlogic clk en cmp run rep_on az intg strobe done code5 code4 code3 code2 code1 c
 .else
 vrun run 0 {vdd}
 vrep_on rep_on 0 0
-vaz az 0 0
+vaz az 0 {vdd}
 vintg intg 0 0
 vstrobe strobe 0 0
 vdone done 0 {vdd}

@@ -26,6 +26,7 @@ module cal_sar #(
   logic       starting;
   logic [3:0] step;
   logic [2:0] index;
+  logic       az_trial;
 
   // Release en through two flip-flops; en low clears at once
   always_ff @(posedge clk or negedge en) begin
@@ -35,6 +36,9 @@ module cal_sar #(
 
   assign run    = sync[1];
   assign rep_on = run & ~done;
+
+  // Park the replica in reset once done, so that none of its nodes floats
+  assign az = az_trial | done;
 
   // Sequence the start-up wait and the six trials
   always_ff @(posedge clk or negedge en) begin
@@ -72,11 +76,11 @@ module cal_sar #(
   // Move az and strobe on falling edges, half a period clear of intg
   always_ff @(negedge clk or negedge en) begin
     if (!en) begin
-      az     <= 1'b0;
-      strobe <= 1'b0;
+      az_trial <= 1'b0;
+      strobe   <= 1'b0;
     end else begin
-      az     <= run && !done && (starting || step == 4'd0);
-      strobe <= run && !done && !starting && step == DECIDE;
+      az_trial <= run && !done && (starting || step == 4'd0);
+      strobe   <= run && !done && !starting && step == DECIDE;
     end
   end
 
