@@ -1,0 +1,95 @@
+Rutlaf vcm_ref start-up from enable
+.include ../../circuits/bias.spice
+.include ../../circuits/vcm_ref.spice
+
+* Enable at 20 us, with vcm starting at 0 V
+.param ten=20u edge=1n
+
+* Feed the supply, the reference and the threshold
+vsupply vdd 0 {vdd}
+iiref 0 iref dc 100n
+vthr_source thr_source 0 0.4
+rthr thr_source vthr 10k
+
+* Drive the logic pins through 1 kOhm with 1 ns edges, at code 32
+ven_source en_source 0 pwl(0 0 {ten} 0 {ten+edge} {vdd})
+ren en_source en 1k
+venb_source enb_source 0 pwl(0 {vdd} {ten} {vdd} {ten+edge} 0)
+renb enb_source enb 1k
+vhigh high 0 {vdd}
+rrep high rep_on 1k
+rd5 high d5 1k
+rd4b high d4b 1k
+rd3b high d3b 1k
+rd2b high d2b 1k
+rd1b high d1b 1k
+rd0b high d0b 1k
+rrepb 0 rep_onb 1k
+rd5b 0 d5b 1k
+rd4 0 d4 1k
+rd3 0 d3 1k
+rd2 0 d2 1k
+rd1 0 d1 1k
+rd0 0 d0 1k
+
+xdut iref en enb d5 d4 d3 d2 d1 d0 d5b d4b d3b d2b d1b d0b rep_on rep_onb
++ ib_t1 ib_12 ib_21 ib_23 ib_32 ib_34 ib_43 ib_45 ib_54 ib_t5 ib_rep ib_vcm vdd 0 bias
+
+xvcm vthr vcm tap tap ib_vcm vdd 0 vcm_ref
+
+* Load vcm with the core, replica and comparator inputs, and its wire between blocks
+cload vcm 0 300f
+xwire vcm 0 cparasitic c=60f
+
+* Hold the replica in reset, with Ci from vcm to vthr and its balance unit from vcm to vss
+.param reset_load=1
+cci vcm vthr {reset_load*8p+1f}
+cbalance vcm 0 {reset_load*8p+1f}
+
+* Load each output with a stand-in OTA diode, and ib_vcm with a PMOS diode on its own supply
+.subckt diode_load ib vss
+vsense ib drain 0
+xn drain drain vss vss sg13_lv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+.ends diode_load
+xl_t1 ib_t1 0 diode_load
+xl_12 ib_12 0 diode_load
+xl_21 ib_21 0 diode_load
+xl_23 ib_23 0 diode_load
+xl_32 ib_32 0 diode_load
+xl_34 ib_34 0 diode_load
+xl_43 ib_43 0 diode_load
+xl_45 ib_45 0 diode_load
+xl_54 ib_54 0 diode_load
+xl_t5 ib_t5 0 diode_load
+xl_rep ib_rep 0 diode_load
+.ic v(vcm)=0 v(tap)=0
+
+* Use Gear integration, as in the other transient benches
+.option method=gear reltol=1e-4
+
+.control
+echo "vcm_startup: enable at 20 us, replica in reset, running 1 ms"
+tran 0.1u 1000u 0 0.5u
+
+* Time the settling to 1 mV of the final level, from en rising
+let final = mean(v(vcm) * (time gt 990e-6)) / mean(time gt 990e-6)
+let outside = abs(v(vcm) - final) gt 1e-3
+let settle = 1e6 * (vecmax(time * outside) - 20e-6)
+let offset = 1000 * (final - 1.5 * v(thr_source)[0])
+let start = 1000 * v(vcm)[0]
+echo "vcm_start_mv = $&start"
+echo "vcm_settle_us = $&settle"
+echo "vcm_final_offset_mv = $&offset"
+
+* Repeat without the replica's capacitors
+alterparam reset_load = 0
+reset
+echo "vcm_startup: enable at 20 us, vcm lightly loaded"
+tran 0.1u 1000u 0 0.5u
+let final = mean(v(vcm) * (time gt 990e-6)) / mean(time gt 990e-6)
+let outside = abs(v(vcm) - final) gt 1e-3
+let settle = 1e6 * (vecmax(time * outside) - 20e-6)
+echo "vcm_settle_light_us = $&settle"
+.endc
+
+.end

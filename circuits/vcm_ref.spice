@@ -1,0 +1,43 @@
+* Rutlaf common-mode reference
+
+.subckt vcm_ref vthr vcm tap fb ib vdd vss
+
+* Bias the tail at six times 25 nA
+XPB ib ib vdd vdd sg13_lv_pmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ sunk by the bias block, 25 nA
+XPT tail ib vdd vdd sg13_lv_pmos w=24u l=10u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u $ six fingers of XPB, 150 nA
+
+* Compare vthr with the tap
+* The pair's bulk is at vdd so that body effect lifts the tail and keeps XP2 saturated with vcm at 0.6 V at ff_hot.
+XP1 mirror vthr tail vdd sg13_lv_pmos w=5u l=5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ small, so its gate adds little to the tap
+XP2 vcm fb tail vdd sg13_lv_pmos w=5u l=5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ same as XP1
+
+* Mirror to the output at 9 : 12
+* The output side sinks a quarter less than the input side, so that 18.8 nA is left for the divider at zero input.
+* That current sits inside the divider's spread over the corners (11 to 22 nA at 0.6 V), which keeps vcm within 5.5 mV.
+XN1 mirror mirror vss vss sg13_lv_nmos w=1.8u l=80u ng=12 as=0.387p ad=0.342p ps=7.26u pd=6.36u $ 12 units, near moderate inversion against drain-voltage pull
+XN2 vcm mirror vss vss sg13_lv_nmos w=1.35u l=80u ng=9 as=0.279p ad=0.279p ps=5.22u pd=5.22u $ nine units of XN1
+
+* Divide vcm by 1.5
+XR1 vcm tap vss rhigh w=0.5e-6 l=40.5e-6 b=99 $ top segment, 40 MOhm in all keeps the divider near 15 nA
+XR2 tap lower vss rhigh w=0.5e-6 l=40.5e-6 b=99 $ bottom, first half
+XR3 lower vss vss rhigh w=0.5e-6 l=40.5e-6 b=99 $ bottom, second half
+
+* Bypass the divider
+* XC3 is 0.48 pF short of a unit because the rhigh segments and the XP2 gate already load the tap by that much.
+* A mismatch here leaves a slow start-up tail with the time constant of XR1 and XC1 plus XC2 (53 us).
+XC1 vcm tap cap_cmim w=36.5e-6 l=36.5e-6 $ 2 pF, 4 pF across the top filters the divider noise
+XC2 vcm tap cap_cmim w=36.5e-6 l=36.5e-6 $ 2 pF, same unit as XC1
+XC3 tap vss cap_cmim w=27.7e-6 l=36.5e-6 $ 1.52 pF, trimmed for the tap parasitics
+
+* Decouple vcm
+* The replica keeps another 8 pF on vcm, and 16 pF during az, so XC4 stays small to let vcm start up within eight periods.
+XC4 vcm vss cap_cmim w=68.26e-6 l=68.26e-6 $ 7 pF, with the replica's 8 pF the loop crosses unity near 10 kHz
+
+* Load the wires
+XCW_tail tail vss cparasitic c=3f
+XCW_mirror mirror vss cparasitic c=3f
+XCW_vcm vcm vss cparasitic c=20f
+XCW_tap tap vss cparasitic c=10f
+XCW_fb fb vss cparasitic c=5f
+XCW_ib ib vss cparasitic c=5f
+.ends vcm_ref
