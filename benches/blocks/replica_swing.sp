@@ -1,0 +1,67 @@
+Replica ramp current over the output swing
+.include ../../circuits/replica.spice
+.include ../../circuits/comparator.spice
+.inc $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+.param period={1/32768}
+
+* Supplies and references
+vsupply vdd 0 {vdd}
+vlogic vddl 0 {vdd}
+ibias_rep vdd ib 37.5n
+vcm_source vcm_s 0 0.6
+rcm vcm_s vcm 10k
+ccm vcm 0 7p
+vthr_source thr_s 0 0.4
+rthr thr_s vthr 10k
+vstep_source step_s 0 50m
+rstep step_s vstep 1k
+
+* Drive the phases through kit cells, az and then one integration
+vaz_logic az_l 0 pwl(0 {vdd} {9.5*period} {vdd} {9.5*period+2n} 0)
+vintg_logic intg_l 0 pwl(0 0 {10*period} 0 {10*period+2n} {vdd} {18*period} {vdd} {18*period+2n} 0)
+xaz_buf az az_l vddl 0 sg13g2_buf_1
+xaz_inv azb az_l vddl 0 sg13g2_inv_1
+xintg_buf intg intg_l vddl 0 sg13g2_buf_1
+xintg_inv intgb intg_l vddl 0 sg13g2_inv_1
+
+* Replica with the comparator as its load, strobe held low
+xreplica ramp vcm vthr vstep ib az azb intg intgb vdd 0 replica
+xcomparator ramp vcm 0 decision vdd 0 comparator
+xload decision_buffered decision vddl 0 sg13g2_buf_1
+xwire ramp 0 cparasitic c=10f
+
+* Hold the top plate at nine levels from 0.2 V to 0.6 V during the integration
+vforce_source force_s 0 pwl(0 0.6 {10*period} 0.6 {10*period+0*8*period/9+20n} 0.20
++ {10*period+1*8*period/9} 0.20 {10*period+1*8*period/9+20n} 0.25 {10*period+2*8*period/9} 0.25
++ {10*period+2*8*period/9+20n} 0.30 {10*period+3*8*period/9} 0.30 {10*period+3*8*period/9+20n} 0.35
++ {10*period+4*8*period/9} 0.35 {10*period+4*8*period/9+20n} 0.40 {10*period+5*8*period/9} 0.40
++ {10*period+5*8*period/9+20n} 0.45 {10*period+6*8*period/9} 0.45 {10*period+6*8*period/9+20n} 0.50
++ {10*period+7*8*period/9} 0.50 {10*period+7*8*period/9+20n} 0.55 {10*period+8*8*period/9} 0.55
++ {10*period+8*8*period/9+20n} 0.60 {10*period+9*8*period/9} 0.60 {18*period+20n} 0.6)
+rforce force_s ramp 1k
+
+.control
+let period = 1/32768
+tran 20n 565u
+
+* Read the current that the OTA gives at the end of each level
+let level = 0
+let currents = vector(9)
+while level < 9
+  let t_read = 10*period + (level + 1)*8*period/9 - 0.5u
+  unlet i_level
+  meas tran i_level find i(vforce_source) at=$&t_read
+  let currents[level] = i_level
+  let level = level + 1
+end
+let mean = mean(currents)
+let departure = abs(currents - mean)/mean*100
+let swing_departure_pct = vecmax(departure)
+let swing_slope_pct = (currents[8] - currents[0])/mean*100
+let ramp_mean_na = mean*1e9
+echo "swing_departure_pct = $&swing_departure_pct"
+echo "swing_slope_pct = $&swing_slope_pct"
+echo "ramp_mean_na = $&ramp_mean_na"
+.endc
+.end
