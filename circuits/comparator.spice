@@ -17,9 +17,10 @@ XMI1 di1 inp tail vdd sg13_lv_pmos w=10u l=3u as=3.4p ad=3.4p ps=20.68u pd=20.68
 XMI2 di2 inm tail vdd sg13_lv_pmos w=10u l=3u as=3.4p ad=3.4p ps=20.68u pd=20.68u $ as XMI1
 
 * Kick compensation
-* The pair draws about 6 fC from each input at the strobe, which reads as an offset
-* because inp (8 pF) and inm (vcm, near 16 pF) differ. These pull the same charge back
-* through the falling clkb, so the nominal offset stays within 0.1 mV at every corner.
+* The pair draws a few fC from each input at the strobe, which reads as an offset because
+* inp (vthr through 10 kOhm) and inm (the top plate of Ci) recover differently. These pull
+* the same charge back through the falling clkb, which keeps the nominal offset within
+* 0.15 mV at tt, ss_cold and ff_hot.
 XCKP inp clkb cap_cmim w=1.75u l=1.75u $ 4.9 fF, tuned on the nominal offset at tt
 XCKM inm clkb cap_cmim w=1.75u l=1.75u $ as XCKP
 

@@ -45,7 +45,7 @@ xbias iref en enb d5 d4 d3 d2 d1 d0 d5b d4b d3b d2b d1b d0b rep_en rep_enb
 xvcm vthr vcm tap tap ib_vcm vdd vss vcm_ref
 xcore vin vout vcm ib_t1 ib_12 ib_21 ib_23 ib_32 ib_34 ib_43 ib_45 ib_54 ib_t5 vdd vss core
 xreplica ramp vcm vthr vstep ib_rep az_a azb intg_a intgb vdd vss replica
-xcomparator ramp vcm strobe_a decision vdd vss comparator
+xcomparator vthr ramp strobe_a decision vdd vss comparator
 
 * Estimated wire loads between blocks
 xw_vcm vcm vss cparasitic c=60f

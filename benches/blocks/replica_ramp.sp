@@ -18,7 +18,7 @@ vstep_source step_s 0 50m
 rstep step_s vstep 1k
 
 * Drive the phases through kit cells, a long az first and then one normal trial
-vaz_logic az_l 0 pwl(0 {vdd} {9.5*period} {vdd} {9.5*period+2n} 0 {19*period} 0 {19*period+2n} {vdd}
+vaz_logic az_l 0 pwl(0 {vdd} {9.5*period} {vdd} {9.5*period+2n} 0 {19.5*period} 0 {19.5*period+2n} {vdd}
 + {20.5*period} {vdd} {20.5*period+2n} 0)
 vintg_logic intg_l 0 pwl(0 0 {10*period} 0 {10*period+2n} {vdd} {18*period} {vdd} {18*period+2n} 0
 + {21*period} 0 {21*period+2n} {vdd} {29*period} {vdd} {29*period+2n} 0)
@@ -29,17 +29,17 @@ xintg_inv intgb intg_l vddl 0 sg13g2_inv_1
 
 * Replica with the comparator as its load, strobe held low
 xreplica ramp vcm vthr vstep ib az azb intg intgb vdd 0 replica
-xcomparator ramp vcm 0 decision vdd 0 comparator
+xcomparator vthr ramp 0 decision vdd 0 comparator
 xload decision_buffered decision vddl 0 sg13g2_buf_1
 xwire ramp 0 cparasitic c=10f
 
-* Measure G on two more OTAs at the same ib, output held at mid-ramp
+* Measure G on two more OTAs at the same ib, output held at vcm, mid-ramp
 ibias_plus vdd ib_plus {ibias}
 ibias_minus vdd ib_minus {ibias}
 vin_plus in_plus 0 0.6005
 vin_minus in_minus 0 0.5995
-vout_plus out_plus 0 0.4
-vout_minus out_minus 0 0.4
+vout_plus out_plus 0 0.6
+vout_minus out_minus 0 0.6
 xota_plus in_plus in_minus out_plus ib_plus vdd 0 ota
 xota_minus in_minus in_plus out_minus ib_minus vdd 0 ota
 
@@ -48,45 +48,71 @@ vci ci_value 0 {(cap_carea*73.03*73.03 + 40e-18*4*73.03)*1e12}
 
 .control
 let period = 1/32768
-foreach percent 70 100 140
-  alterparam scale = {$percent/100}
+let balance_scale = 1
+
+* Run at 70%, 100% and 140% of 37.5 nA, then at the current whose ramp ends at vthr
+* The last pass is labelled 0 and takes its current from the 100% pass.
+foreach percent 70 100 140 0
+  if $percent eq 0
+    let scale_now = balance_scale
+  else
+    let scale_now = $percent/100
+  end
+  alterparam scale = $&scale_now
   reset
+  echo "replica_ramp: ib at $&scale_now of 37.5 nA"
   tran 20n 915u
 
   * Sample the second trial
-  let t_az = 20.5*period
+  let t_az = 20.5*period - 0.1u
   let t_gap = 21*period - 0.2u
   let t_start = 21*period + 0.1u
   let t_mid = 25*period
   let t_end = 29*period - 0.1u
-  meas tran top_az find v(ramp) at=$&t_az
-  meas tran bottom_az find v(xreplica.bot) at=$&t_az
   meas tran ci_pf find v(ci_value) at=$&t_az
+  meas tran top_gap find v(ramp) at=$&t_gap
+  meas tran bottom_gap find v(xreplica.bot) at=$&t_gap
+  meas tran bottom_ramp find v(xreplica.bot) at=$&t_mid
   meas tran plus_gap find v(xreplica.gp) at=$&t_gap
   meas tran minus_gap find v(xreplica.gm) at=$&t_gap
   meas tran plus_ramp find v(xreplica.gp) at=$&t_mid
   meas tran minus_ramp find v(xreplica.gm) at=$&t_mid
   meas tran v_start find v(ramp) at=$&t_start
   meas tran v_end find v(ramp) at=$&t_end
+  meas tran threshold find v(vthr) at=$&t_end
   meas tran i_plus find i(vout_plus) at=$&t_az
   meas tran i_minus find i(vout_minus) at=$&t_az
 
   * Take the ramp current from the slope and the top-plate capacitance
-  * The drop of the top plate gives Ci + Cp, the capacitance that the comparator sees.
-  let slope = (v_end - v_start)/(t_end - t_start)
-  let top_start = v_start - slope*0.1u
-  let c_top = ci_pf*1e-12*bottom_az/(top_az - top_start)
+  * The jump of the top plate when its bottom plate rises to vthr gives Ci + Cp, the
+  * capacitance that the comparator sees.
+  let slope = (v_start - v_end)/(t_end - t_start)
+  let top_start = v_start + slope*0.1u
+  let c_top = ci_pf*1e-12*(bottom_ramp - bottom_gap)/(top_start - top_gap)
   let i_ramp = slope*c_top
   let g = (i_plus - i_minus)/2e-3
-  let step = (plus_ramp - minus_ramp) - (plus_gap - minus_gap)
+  let step = (plus_gap - minus_gap) - (plus_ramp - minus_ramp)
   let a_eff = step/0.05
   let ramp_deviation_pct = (i_ramp/(g*step) - 1)*100
   let g_ns = g*1e9
   let ramp_na = i_ramp*1e9
-  echo "ib at $percent %: G $&g_ns nS, ramp $&ramp_na nA, end of ramp $&v_end V"
-  echo "ramp_deviation_pct_$percent = $&ramp_deviation_pct"
-  echo "a_eff_$percent = $&a_eff"
-  echo "g_ns_$percent = $&g_ns"
+  echo "G $&g_ns nS, ramp $&ramp_na nA, from $&top_start V to $&v_end V"
+  if $percent eq 0
+    let balance_na = 37.5*scale_now
+    echo "ramp_deviation_pct_balance = $&ramp_deviation_pct"
+    echo "a_eff_balance = $&a_eff"
+    echo "g_ns_balance = $&g_ns"
+    echo "balance_na = $&balance_na"
+  else
+    echo "ramp_deviation_pct_$percent = $&ramp_deviation_pct"
+    echo "a_eff_$percent = $&a_eff"
+    echo "g_ns_$percent = $&g_ns"
+  end
+
+  * Scale the current so that the ramp ends at vthr
+  if $percent eq 100
+    let balance_scale = (top_start - threshold)/(top_start - v_end)
+  end
 end
 .endc
 .end

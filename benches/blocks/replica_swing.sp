@@ -27,18 +27,22 @@ xintg_inv intgb intg_l vddl 0 sg13g2_inv_1
 
 * Replica with the comparator as its load, strobe held low
 xreplica ramp vcm vthr vstep ib az azb intg intgb vdd 0 replica
-xcomparator ramp vcm 0 decision vdd 0 comparator
+xcomparator vthr ramp 0 decision vdd 0 comparator
 xload decision_buffered decision vddl 0 sg13g2_buf_1
 xwire ramp 0 cparasitic c=10f
 
-* Hold the top plate at nine levels from 0.2 V to 0.6 V during the integration
-vforce_source force_s 0 pwl(0 0.6 {10*period} 0.6 {10*period+0*8*period/9+20n} 0.20
-+ {10*period+1*8*period/9} 0.20 {10*period+1*8*period/9+20n} 0.25 {10*period+2*8*period/9} 0.25
-+ {10*period+2*8*period/9+20n} 0.30 {10*period+3*8*period/9} 0.30 {10*period+3*8*period/9+20n} 0.35
-+ {10*period+4*8*period/9} 0.35 {10*period+4*8*period/9+20n} 0.40 {10*period+5*8*period/9} 0.40
-+ {10*period+5*8*period/9+20n} 0.45 {10*period+6*8*period/9} 0.45 {10*period+6*8*period/9+20n} 0.50
-+ {10*period+7*8*period/9} 0.50 {10*period+7*8*period/9+20n} 0.55 {10*period+8*8*period/9} 0.55
-+ {10*period+8*8*period/9+20n} 0.60 {10*period+9*8*period/9} 0.60 {18*period+20n} 0.6)
+* Hold the top plate above the ramp's start, then at nine levels from 0.8 V down to 0.4 V
+vforce_source force_s 0 pwl(0 0.4 {10*period} 0.4
++ {10*period+0*8*period/10+20n} 0.95 {10*period+1*8*period/10} 0.95
++ {10*period+1*8*period/10+20n} 0.80 {10*period+2*8*period/10} 0.80
++ {10*period+2*8*period/10+20n} 0.75 {10*period+3*8*period/10} 0.75
++ {10*period+3*8*period/10+20n} 0.70 {10*period+4*8*period/10} 0.70
++ {10*period+4*8*period/10+20n} 0.65 {10*period+5*8*period/10} 0.65
++ {10*period+5*8*period/10+20n} 0.60 {10*period+6*8*period/10} 0.60
++ {10*period+6*8*period/10+20n} 0.55 {10*period+7*8*period/10} 0.55
++ {10*period+7*8*period/10+20n} 0.50 {10*period+8*8*period/10} 0.50
++ {10*period+8*8*period/10+20n} 0.45 {10*period+9*8*period/10} 0.45
++ {10*period+9*8*period/10+20n} 0.40 {10*period+10*8*period/10} 0.40 {18*period+20n} 0.4)
 rforce force_s ramp 1k
 
 .control
@@ -47,14 +51,18 @@ tran 20n 565u
 
 * Read the current that the OTA gives at the end of each level
 let level = 0
-let currents = vector(9)
-while level < 9
-  let t_read = 10*period + (level + 1)*8*period/9 - 0.5u
+let currents = vector(10)
+while level < 10
+  let t_read = 10*period + (level + 1)*8*period/10 - 0.5u
   unlet i_level
   meas tran i_level find i(vforce_source) at=$&t_read
   let currents[level] = i_level
   let level = level + 1
 end
+
+* Take the current that the OTA sinks, above the ramp and at the nine ramp levels
+let above = -currents[0]
+let currents = -currents[1,9]
 let mean = mean(currents)
 let departure = abs(currents - mean)/mean*100
 let swing_departure_pct = vecmax(departure)
@@ -63,5 +71,9 @@ let ramp_mean_na = mean*1e9
 echo "swing_departure_pct = $&swing_departure_pct"
 echo "swing_slope_pct = $&swing_slope_pct"
 echo "ramp_mean_na = $&ramp_mean_na"
+
+* Compare the current at 0.95 V with the current at the ramp's start
+let headroom_pct = (above/currents[0] - 1)*100
+echo "headroom_pct = $&headroom_pct"
 .endc
 .end

@@ -1,7 +1,9 @@
 Comparator
 ==========
 
-The comparator decides, once per calibration trial, whether the replica's ramp ended above vcm. It is a StrongARM latch with a PMOS input pair, followed by a latch of two NOR gates. At the rising edge of clk it compares inp with inm, and outp holds the result until the next rising edge. It draws no bias current in either clk state. What flows is leakage and gate tunnelling.
+The comparator decides, once per calibration trial, whether the replica's ramp ended below vthr. It is a StrongARM latch with a PMOS input pair, followed by a latch of two NOR gates. At the rising edge of clk it compares inp with inm, and outp holds the result until the next rising edge. It draws no bias current in either clk state. What flows is leakage and gate tunnelling.
+
+At the top level inp is vthr and inm is the top plate of the replica's Ci (``xcomparator vthr ramp strobe_a decision vdd vss comparator``). outp is therefore 1 when the ramp ended below vthr, which means that G is too high, and the calibration logic clears the trial bit.
 
 Ports
 -----
@@ -9,8 +11,8 @@ Ports
 =========  =========  ==================================================================
 Port       Direction  Description
 =========  =========  ==================================================================
-inp        input      The replica's top plate (8 pF), 0.2 V to 0.6 V during the ramp
-inm        input      vcm, 0.60 V, a high-impedance reference
+inp        input      vthr, 0.400 V from the host through about 10 kOhm
+inm        input      The replica's top plate (8 pF to vthr), near 0.4 V at the strobe
 clk        input      Strobe from a kit cell. High evaluates, low resets
 outp       output     1 when inp was above inm at the last rising clk edge. Drives one
                       sg13g2_buf_1 input. Unknown until the first strobe after power-up
@@ -24,12 +26,12 @@ While clk is low, four long NMOS devices hold the pair drains (di1, di2) and the
 
 When clk rises, the tail switch (XMT1) turns on and the pair charges di1 and di2. The side with the lower gate charges faster. Once a drain passes the PMOS threshold, the cross-coupled pair (XMP1, XMP2, XMN1, XMN2) regenerates, and one of o1, o2 goes to vdd. o2 high sets outp, o1 high clears it. After the decision no current path remains.
 
-A PMOS pair is used because the kit's PMOS mismatch coefficient (2.2 mV um) is well below the NMOS one (3.9 mV um). The pair then needs a third of the gate area for the same offset. With the inputs near 0.6 V the pair still has 0.48 V of gate drive at 1.08 V supply.
+A PMOS pair is used because the kit's PMOS mismatch coefficient (2.2 mV um) is well below the NMOS one (3.9 mV um). The pair then needs a third of the gate area for the same offset. With both inputs near 0.4 V the pair has 0.68 V of gate drive at 1.08 V supply, more than at the 0.6 V common mode it was first sized for, and it resolves faster at every corner.
 
 Sizing
 ------
 
-The tail is a minimum switch in series with a weak limiter (XMT2, 0.15u/8u, gate at vss) that passes about 0.4 uA at tt. The limiter keeps the pair near weak inversion. That raises the pair's gain ahead of the latch, so the latch devices refer little offset to the input, and it halves the channel charge that the pair draws from its inputs at the strobe.
+The tail is a minimum switch in series with a weak limiter (XMT2, 0.15u/8u, gate at vss) that passes about 0.4 uA at tt. The limiter keeps the pair near weak inversion. That raises the pair's gain ahead of the latch, so the latch devices refer little offset to the input, and it limits the channel charge that the pair draws from its inputs at the strobe.
 
 The input offset was budgeted from the simulated sensitivity of the offset to a threshold shift of each device, times that device's kit mismatch.
 
@@ -44,19 +46,23 @@ PMOS latch XMP1, XMP2               2u / 1u      0.013        0.03 mV
 Total                                                         0.59 mV
 ==================================  ===========  ===========  =====================
 
+These sensitivities were taken at the 0.6 V common mode. The eight mismatch samples at 0.4 V below give 0.71 mV, within the 1 mV sigma that the cutoff budget allows against vthr.
+
 Minimum-length resets leaked a large fraction of the starved tail current and gave about 1 mV each. Long resets fixed that.
 
 Kickback
 ~~~~~~~~
 
-At the strobe the pair draws about 6 fC from each input. inp sits on 8 pF and inm on vcm (about 16 pF), so the same charge moves inp further than inm, and that difference reads as an offset of -0.3 mV (ss_cold) to -0.6 mV (ff_hot). Two 4.9 fF MIM capacitors (XCKP, XCKM) from each input to clkb pull the same charge back when clkb falls. The charge cancels, not the voltage, so the correction does not depend on the capacitance at vcm. The nominal offset is then within 0.06 mV at tt, ss_cold and ff_hot. A MOS dummy gated from the inputs was tried first and dropped, because its gate tunnelling put up to 1 nA on inp at ff_hot.
+The two inputs see very different sources. inp is vthr, which the host holds through 10 kOhm with only some tens of femtofarads on the pin, so a kick on inp is gone within a few nanoseconds. inm is the top plate of Ci, whose bottom plate sits on vthr during the hold, and the replica's OTA drives it only with its output resistance. A kick on inp therefore moves inm with it through Ci and appears as common mode, while a kick on inm stays on Ci as a differential step.
 
-After the decision the pair sits in triode with the tail at vdd, and its channel charge (about 30 fC at tt) stays drawn from both inputs until clk falls. This late kick does not affect the decision. It lifts vcm by a few millivolts during the strobe and returns when clk falls, which is also when az rises, so vcm_ref must absorb it during az (see Replica integrator).
+At the strobe the pair draws a few femtocoulombs from each input before it decides. Two 4.9 fF MIM capacitors (XCKP, XCKM) from each input to clkb return that charge when clkb falls, and the nominal offset stays within 0.15 mV at tt, ss_cold and ff_hot. The offset moves by about -0.16 mV per femtofarad of XCKP and XCKM together, so you must retune them (on the nominal offset at tt, ss_cold and ff_hot) if the load on either input changes much.
+
+After the decision the pair sits in triode with the tail at vdd, and its channel charge lifts inm by 5 mV (ss_cold) to 18 mV (ff_hot) until clk falls. This late kick does not affect the decision. The same charge leaves vthr when clk falls, which is also when az rises. vthr recovers within nanoseconds, and the replica's auto-zero sees it only through vcm_ref, as a few microvolts (see Replica integrator).
 
 Results
 -------
 
-The testbenches drive inp from the stimulus through 100 kOhm into an 8 pF cap_cmim, and inm from 0.6 V through 100 kOhm with 16 pF, which stands for the vcm node (vcm_ref's 7 pF, the replica's 8 pF charge-balance unit and the divider capacitors). clk comes through an sg13g2_buf_1, and outp drives one sg13g2_buf_1. comparator_decide strobes four times with inp 1 mV above, 1 mV below, 0.5 mV above and 0.5 mV below inm, 2 us high in every 10 us, and keeps the last strobe high for 20 us. comparator_offset finds the flip point by bisection over plus or minus 4 mV in 12 steps, to 2 uV.
+The testbenches drive inp from 0.4 V through 10 kOhm with 20 fF of wire, as the host drives vthr. inm is an 8 pF cap_cmim whose bottom plate is on inp, as Ci is during the hold, with 30 fF of wire, and its level comes from the stimulus through 1 MOhm, which stands for the OTA's output and settles Ci in 8 us. clk comes through an sg13g2_buf_1, and outp drives one sg13g2_buf_1. comparator_decide steps inm so that inp is 1 mV above, 1 mV below, 0.5 mV above and 0.5 mV below it, strobes 2 us high before each step and keeps the last strobe high for 20 us. comparator_offset finds the flip point of inp minus inm by bisection over plus or minus 4 mV in 12 steps, to 2 uV.
 
 Every figure comes from the schematic, with junction areas and estimated wire loads. Run each command from the project root.
 
@@ -69,118 +75,58 @@ Every figure comes from the schematic, with junction areas and estimated wire lo
      - Command
    * - Decisions at +1, -1, +0.5 and -0.5 mV (decision_*)
      - 1, 0, 1, 0
-     - tt
-     - ``benches/blocks/run comparator_decide tt``
-   * - Decisions at +1, -1, +0.5 and -0.5 mV (decision_*)
-     - 1, 0, 1, 0
-     - ss_cold
-     - ``benches/blocks/run comparator_decide ss_cold``
-   * - Decisions at +1, -1, +0.5 and -0.5 mV (decision_*)
-     - 1, 0, 1, 0
-     - ff_hot
-     - ``benches/blocks/run comparator_decide ff_hot``
+     - tt, ss_cold, ff_hot
+     - ``benches/blocks/run comparator_decide CORNER``
    * - Resolution time, slowest flip at 1 mV or 0.5 mV (resolution_ns)
-     - 388 ns
-     - tt
-     - ``benches/blocks/run comparator_decide tt``
-   * - Resolution time, slowest flip at 1 mV or 0.5 mV (resolution_ns)
-     - 674 ns
-     - ss_cold
-     - ``benches/blocks/run comparator_decide ss_cold``
-   * - Resolution time, slowest flip at 1 mV or 0.5 mV (resolution_ns)
-     - 333 ns
-     - ff_hot
-     - ``benches/blocks/run comparator_decide ff_hot``
+     - 250, 316, 245 ns
+     - tt, ss_cold, ff_hot
+     - ``benches/blocks/run comparator_decide CORNER``
    * - Supply current, clk low (supply_low_pa)
-     - 1.8 nA
-     - tt
-     - ``benches/blocks/run comparator_decide tt``
-   * - Supply current, clk low (supply_low_pa)
-     - 0.25 nA
-     - ss_cold
-     - ``benches/blocks/run comparator_decide ss_cold``
-   * - Supply current, clk low (supply_low_pa)
-     - 18.6 nA
-     - ff_hot
-     - ``benches/blocks/run comparator_decide ff_hot``
+     - 1.8, 0.21, 18.7 nA
+     - tt, ss_cold, ff_hot
+     - ``benches/blocks/run comparator_decide CORNER``
    * - Supply current, clk high after the decision (supply_high_pa)
-     - 4.6 nA
-     - tt
-     - ``benches/blocks/run comparator_decide tt``
-   * - Supply current, clk high after the decision (supply_high_pa)
-     - 0.53 nA
-     - ss_cold
-     - ``benches/blocks/run comparator_decide ss_cold``
-   * - Supply current, clk high after the decision (supply_high_pa)
-     - 45.8 nA
-     - ff_hot
-     - ``benches/blocks/run comparator_decide ff_hot``
-   * - Input current, clk low (input_current_low_pa)
-     - 2 pA
-     - tt
-     - ``benches/blocks/run comparator_decide tt``
-   * - Input current, clk low (input_current_low_pa)
-     - 9 pA
-     - ff_hot
-     - ``benches/blocks/run comparator_decide ff_hot``
-   * - Input current, clk high (input_current_high_pa)
-     - -140 pA
-     - tt
-     - ``benches/blocks/run comparator_decide tt``
-   * - Input current, clk high (input_current_high_pa)
-     - -977 pA
-     - ff_hot
-     - ``benches/blocks/run comparator_decide ff_hot``
-   * - Kickback on inm within 1 us of the strobe (kickback_inm_uv)
-     - 2.1 mV
-     - tt
-     - ``benches/blocks/run comparator_decide tt``
-   * - Kickback on inm within 1 us of the strobe (kickback_inm_uv)
-     - 0.42 mV
-     - ss_cold
-     - ``benches/blocks/run comparator_decide ss_cold``
-   * - Kickback on inm within 1 us of the strobe (kickback_inm_uv)
-     - 4.0 mV
-     - ff_hot
-     - ``benches/blocks/run comparator_decide ff_hot``
-   * - Kickback on inp within 1 us of the strobe (kickback_inp_uv)
-     - 3.5 mV
-     - tt
-     - ``benches/blocks/run comparator_decide tt``
-   * - Kickback on inp within 1 us of the strobe (kickback_inp_uv)
-     - 0.75 mV
-     - ss_cold
-     - ``benches/blocks/run comparator_decide ss_cold``
-   * - Kickback on inp within 1 us of the strobe (kickback_inp_uv)
-     - 6.8 mV
-     - ff_hot
-     - ``benches/blocks/run comparator_decide ff_hot``
+     - 5.4, 0.71, 48.9 nA
+     - tt, ss_cold, ff_hot
+     - ``benches/blocks/run comparator_decide CORNER``
+   * - Current into inm, clk low (input_current_low_pa)
+     - 6.1, 5.8, 5.2 pA
+     - tt, ss_cold, ff_hot
+     - ``benches/blocks/run comparator_decide CORNER``
+   * - Current into inm, late in a long strobe (input_current_high_pa)
+     - -580, -138, -2687 pA
+     - tt, ss_cold, ff_hot
+     - ``benches/blocks/run comparator_decide CORNER``
+   * - Kick held on inm 1 us after the strobe edge (kickback_inm_uv)
+     - +11.3, +5.5, +17.7 mV
+     - tt, ss_cold, ff_hot
+     - ``benches/blocks/run comparator_decide CORNER``
+   * - Largest excursion of inp within 1 us of the strobe edge (kickback_inp_uv)
+     - 65, 59, 73 mV
+     - tt, ss_cold, ff_hot
+     - ``benches/blocks/run comparator_decide CORNER``
+   * - Charge returned from vthr when clk falls (kick_return_fc)
+     - 128, 72, 182 fC
+     - tt, ss_cold, ff_hot
+     - ``benches/blocks/run comparator_decide CORNER``
    * - Nominal offset (offset_uv)
-     - +7 uV
-     - tt
-     - ``benches/blocks/run comparator_offset tt``
-   * - Nominal offset (offset_uv)
-     - -3 uV
-     - ss_cold
-     - ``benches/blocks/run comparator_offset ss_cold``
-   * - Nominal offset (offset_uv)
-     - -60 uV
-     - ff_hot
-     - ``benches/blocks/run comparator_offset ff_hot``
+     - +62, +22, +149 uV
+     - tt, ss_cold, ff_hot
+     - ``benches/blocks/run comparator_offset CORNER``
    * - Offset of samples 1 to 8 (offset_uv)
-     - -774, +132, -1599, -724, +85, +690, -67, +241 uV
+     - -632, +198, -1470, -685, +192, +724, -28, +386 uV
      - tt
      - ``benches/blocks/run comparator_offset tt --seed N``
    * - Offset sigma of samples 1 to 8
-     - 0.73 mV (mean -0.25 mV)
+     - 0.71 mV (mean -0.16 mV)
      - tt
      - the eight runs above
 
-The kickback figures are the largest excursion of each input within 1 us of the strobe edge, so they include the late kick after the decision. Divided by the bench's capacitances they give about 34 fC on inm and 28 fC on inp at tt. A negative input current flows out of the comparator into the input. It is gate tunnelling of the pair, which conducts only after the decision, while the ramp is held.
+The excursion of inp is a spike of a few nanoseconds through 10 kOhm, and inm follows it through Ci, so it is common mode. Its effect on the decision is inside the offset figures. A negative input current flows out of the comparator into inm. It is gate tunnelling of the pair, which conducts only after the decision, while the ramp is held.
 
-The input current with clk low is what the comparator adds to the ramp during the eight periods of integration. At 9 pA (ff_hot) it is 0.07% of the 13 nA ramp current.
+The current into inm with clk low is what the comparator adds to the ramp during the eight periods of integration. At 6 pA it is 0.05% of the 13 nA ramp current.
 
 Not run
 -------
 
-The comparator has not been run at the crossings (ss_hot, ff_cold, tt_cold_smallcap, tt_hot_largecap), nor with mismatch at any corner but tt, nor as an extracted layout. Its input-referred noise has not been estimated. Transient noise in ngspice is silent, and the decision is taken as noise-free.
+The comparator has not been run at the crossings (ss_hot, ff_cold, tt_cold_smallcap, tt_hot_largecap), nor with mismatch at any corner but tt, nor as an extracted layout. The offset sensitivities in the sizing table were not taken again at the 0.4 V common mode. Its input-referred noise has not been estimated. Transient noise in ngspice is silent, and the decision is taken as noise-free.
