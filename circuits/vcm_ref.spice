@@ -30,8 +30,9 @@ XC2 vcm tap cap_cmim w=36.5e-6 l=36.5e-6 $ 2 pF, same unit as XC1
 XC3 tap vss cap_cmim w=27.7e-6 l=36.5e-6 $ 1.52 pF, trimmed for the tap parasitics
 
 * Decouple vcm
-* The replica keeps another 8 pF on vcm, and 16 pF during az, so XC4 stays small to let vcm start up within eight periods.
-XC4 vcm vss cap_cmim w=68.26e-6 l=68.26e-6 $ 7 pF, with the replica's 8 pF the loop crosses unity near 10 kHz
+* XC4 alone sets the loop's crossing, because the replica's gp (4.1 pF) is on vcm only while az is high.
+* When az first rises, gp takes about 0.1 V off vcm, which must be restored before the first trial.
+XC4 vcm vss cap_cmim w=99.95e-6 l=99.95e-6 $ 15 pF, the loop crosses unity near 10 kHz
 
 * Load the wires
 XCW_tail tail vss cparasitic c=3f

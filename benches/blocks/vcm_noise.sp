@@ -7,27 +7,34 @@ vthr_source thr_source 0 0.4 ac 1
 rthr thr_source vthr 10k
 ibias ib 0 25n
 
-* Load vcm with the core, replica and comparator inputs, and the replica's balance unit
-.param balance=1
+* Load vcm with the core inputs
 xdut vthr vcm tap tap ib vdd 0 vcm_ref
 cload vcm 0 300f
-cbalance vcm 0 {balance*8p+1f}
+
+* Load vcm with the replica's gp, parked in az after calibration
+* Cs and Ca stand in for the replica itself. With az low its open nodes have no DC path, and the
+* noise analysis then reports hundreds of microvolts that are not there.
+.param parked=1
+vstep_source step_source 0 50m
+rstep step_source vstep 1k
+cstep vcm vstep {parked*1.36p+1f}
+cground vcm 0 {parked*2.71p+1f}
 
 .control
 * Integrate the noise on vcm over the filter's noise band
-echo "vcm_noise: noise on vcm from 100 Hz to 20 kHz, with the replica's 8 pF"
+echo "vcm_noise: noise on vcm from 100 Hz to 20 kHz, replica parked in az"
 noise v(vcm) vthr_source dec 50 100 20k
 setplot noise2
 let total = 1e6 * onoise_total
 echo "vcm_noise_uv = $&total"
 
-* Repeat with vcm_ref alone
-alterparam balance = 0
+* Repeat with az low, as during a trial
+alterparam parked = 0
 reset
-echo "vcm_noise: vcm_ref alone"
+echo "vcm_noise: az low, core inputs only"
 noise v(vcm) vthr_source dec 50 100 20k
 let total = 1e6 * onoise_total
-echo "vcm_noise_alone_uv = $&total"
+echo "vcm_noise_light_uv = $&total"
 .endc
 
 .end

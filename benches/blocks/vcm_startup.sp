@@ -1,9 +1,15 @@
 Rutlaf vcm_ref start-up from enable
 .include ../../circuits/bias.spice
 .include ../../circuits/vcm_ref.spice
+.include ../../circuits/replica.spice
 
 * Enable at 20 us, with vcm starting at 0 V
-.param ten=20u edge=1n
+.param ten=20u edge=1n period={1/32768}
+
+* Raise az 2.5 periods after en
+* cal_sar raises az on the falling clock edge after run, 1.5 to 2.5 periods after en. A discharged
+* gp then takes about 0.1 V off vcm. At 1.5 periods the settling moved by less than 5 us at ss_hot and tt_cold_smallcap.
+.param reset_load=1 taz={ten+2.5*period}
 
 * Feed the supply, the reference and the threshold
 vsupply vdd 0 {vdd}
@@ -37,16 +43,25 @@ xdut iref en enb d5 d4 d3 d2 d1 d0 d5b d4b d3b d2b d1b d0b rep_on rep_onb
 
 xvcm vthr vcm tap tap ib_vcm vdd 0 vcm_ref
 
-* Load vcm with the core, replica and comparator inputs, and its wire between blocks
+* Load vcm with the core inputs and its wire between blocks
 cload vcm 0 300f
 xwire vcm 0 cparasitic c=60f
 
-* Hold the replica in reset, with Ci from vcm to vthr and its balance unit from vcm to vss
-.param reset_load=1
-cci vcm vthr {reset_load*8p+1f}
-cbalance vcm 0 {reset_load*8p+1f}
+* Drive the replica's phases, az then held high as in the start-up wait
+vaz_source az_source 0 pwl(0 0 {taz} 0 {taz+edge} {reset_load*vdd})
+raz az_source az 1k
+vazb_source azb_source 0 pwl(0 {vdd} {taz} {vdd} {taz+edge} {vdd-reset_load*vdd})
+razb azb_source azb 1k
+rintg 0 intg 1k
+rintgb high intgb 1k
+vstep_source step_source 0 50m
+rstep step_source vstep 1k
 
-* Load each output with a stand-in OTA diode, and ib_vcm with a PMOS diode on its own supply
+* Connect the replica, biased from ib_rep
+xreplica ramp vcm vthr vstep ib_rep az azb intg intgb vdd 0 replica
+xwire_ramp ramp 0 cparasitic c=10f
+
+* Load each core output with a stand-in OTA diode
 .subckt diode_load ib vss
 vsense ib drain 0
 xn drain drain vss vss sg13_lv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -61,14 +76,18 @@ xl_43 ib_43 0 diode_load
 xl_45 ib_45 0 diode_load
 xl_54 ib_54 0 diode_load
 xl_t5 ib_t5 0 diode_load
-xl_rep ib_rep 0 diode_load
-.ic v(vcm)=0 v(tap)=0
+
+* Start the replica discharged and its hold latch cleared, as at power-up
+* A discharged gp takes the most charge from vcm when az rises. The replica's other nodes are
+* set as well because with en low they float, and the operating point fails at ss_cold without them.
+.ic v(vcm)=0 v(tap)=0 v(xreplica.gp)=0 v(xreplica.gm)=0 v(xreplica.amp)=0
++ v(ramp)=0 v(xreplica.tz)=0 v(xreplica.run)=0
 
 * Use Gear integration, as in the other transient benches
 .option method=gear reltol=1e-4
 
 .control
-echo "vcm_startup: enable at 20 us, replica in reset, running 1 ms"
+echo "vcm_startup: enable at 20 us, replica in az from 96 us, running 1 ms"
 tran 0.1u 1000u 0 0.5u
 
 * Time the settling to 1 mV of the final level, from en rising
@@ -81,10 +100,10 @@ echo "vcm_start_mv = $&start"
 echo "vcm_settle_us = $&settle"
 echo "vcm_final_offset_mv = $&offset"
 
-* Repeat without the replica's capacitors
+* Repeat with az held low
 alterparam reset_load = 0
 reset
-echo "vcm_startup: enable at 20 us, vcm lightly loaded"
+echo "vcm_startup: enable at 20 us, az low, vcm lightly loaded"
 tran 0.1u 1000u 0 0.5u
 let final = mean(v(vcm) * (time gt 990e-6)) / mean(time gt 990e-6)
 let outside = abs(v(vcm) - final) gt 1e-3
