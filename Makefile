@@ -17,7 +17,8 @@ $(BUILD)/rtl/cal_sar.vvp: rtl/cal_sar_cosim.sv rtl/cal_sar.sv
 
 # Calibrate and print the response at one corner
 cal: rtl
-	signoff sim signoff/rutlaf.toml cal --corner $(CORNER)
+	signoff sim signoff/rutlaf.toml cal --corner $(CORNER) --samples 0 --out $(BUILD)/cal/$(CORNER)
+	cat $(BUILD)/cal/$(CORNER)/spec/table.md
 
 # Test the measurement code
 test:

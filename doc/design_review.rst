@@ -1,0 +1,100 @@
+Design review
+=============
+
+The plan was reviewed before design started, and a second reading of the plan and the specification found five more cases. Each row below gives the failing case as it was found, its severity, what the design does about it, and the testbench or run that covers it. A run that has not been made yet is marked so. Figures are from the schematic.
+
+Findings R1 to R9
+-----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A degeneration gate tied to vcm makes G follow the common mode, about 1.9% per mV, and THD about -17 dB.
+     - serious
+     - Each triode device is gated by one input. They now sit in parallel, not in series (see C2).
+     - ``benches/blocks/run ota_thd tt`` (HD3 -76 dB at 25 mV peak) and the thd row (``signoff sim signoff/rutlaf.toml thd``). The thd row has run at tt only.
+   * - R2
+     - A 50 mV step on one input reads about 4% low from compression and moves the common mode.
+     - serious
+     - The step is attenuated (a near 0.66) by capacitors and split between the two inputs, so their common mode does not move.
+     - ``benches/blocks/run replica_ramp CORNER`` at tt, ss_cold and ff_hot, and the f3db row.
+   * - R3
+     - Excess OTA phase gives 0.49 dB ripple and a cutoff that calibration cannot see.
+     - serious
+     - The OTA's internal poles sit near 0.6 MHz, so each node capacitor has a series rppd zero that cancels the lag. A0 is 54 dB or more.
+     - ``benches/blocks/run ota_ac CORNER``, ``benches/blocks/run core_ac CORNER`` and the ripple, f3db and gain_1k rows.
+   * - R4
+     - The replica ramps its output over 0.4 V, so its output conductance makes the ramp current 1% to 3% off.
+     - serious
+     - The OTA's output mirror is cascoded, and the auto-zero centres the ramp (0.8 V down to 0.4 V) on the OTA's zero-current output at vcm. The ramp current changes by 3.1% from end to end at tt, but its mean stays within 0.2% of the value at vcm. With the OTA's compression, the ramp at balance is -0.15%, -0.88% and +0.49% from G a vstep at tt, ss_cold and ff_hot. That spread of 0.69% about its mean is still above the 0.5% budget.
+     - ``benches/blocks/run replica_swing CORNER`` and ``benches/blocks/run replica_ramp CORNER`` at tt, ss_cold and ff_hot.
+   * - R5
+     - The replica's own offset shifts the calibrated G by 2% per mV.
+     - serious
+     - The replica is auto-zeroed during each reset.
+     - ``benches/blocks/run replica_offset tt --seed N`` for seeds 1 to 8, and the f3db_mismatch row, which has not been met yet.
+   * - R6
+     - With an excess noise factor of 11 to 12 the noise at 5 pF is near the limit.
+     - serious
+     - C is 8 pF. The OTA's excess factor is 9.6.
+     - ``benches/blocks/run ota_noise tt`` and the noise row.
+   * - R7
+     - A synchronised en is never seen once the clock stops, and a short en pulse can leave a stale code.
+     - serious
+     - en clears every flip-flop at once and is released through two flip-flops, and the analog enable follows the released signal.
+     - The reset test and the logic testbench are not built yet. The whole-circuit run of calibrate, stop, en low, en high has not been made.
+   * - R8
+     - The ADC's sampling kick rings with a 108 us decay, not 20 us.
+     - serious
+     - The datasheet must state the tail and ask the ADC to keep its last sample.
+     - The run with a switched 2 pF sampler has not been made, and the datasheet is not written (see C1).
+   * - R9
+     - Three 16-sample rows at three corners would take 33 min of CI.
+     - none
+     - Sample rows run at the typical corner only.
+     - A whole CI run, timed.
+
+Second reading
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - An ADC that samples at 40 kS/s with a 2 us track window shares the 6 pF of node 5 with its 2 pF capacitor, which keeps the previous sample. At 8 kHz that loses about 1.7 dB against the 0.5 dB ripple limit, while the testbenches' fixed 2 pF hides it.
+     - serious
+     - Open. The ADC's sample rate and least track time must be stated, and ripple and cutoff held on a switched 2 pF sampler. Node 5 may need a buffer.
+     - Not built. It stands on the list of open items.
+   * - C2
+     - Two series triode devices, each gated by one input, only scale the plain pair's curve in weak inversion, so HD3 at 25 mV peak is about -39 dB.
+     - serious
+     - Confirmed by simulation (-38 dB at every width). The two devices now sit in parallel, at the ratio where the cubic term cancels.
+     - ``benches/blocks/run ota_thd tt``.
+   * - C3
+     - The first trial starts as the analog blocks power up, so vcm and Ci are not ready and bit 5 can be kept wrongly.
+     - serious
+     - The logic holds the replica in reset for eight periods after release before the first trial. vcm settles within 1 mV in 199 us at the slowest of seven corners, within the 244 us of that reset, and enable to done takes 76 cycles.
+     - ``benches/blocks/run vcm_startup CORNER`` and the cal_cycles row.
+   * - C4
+     - The sign-off corners pair cold with the large MIM and hot with the small MIM, so every corner needs a code near 32 and the cutoff rows barely test calibration.
+     - serious
+     - The sign-off configuration adds two corners at the ends of the tuning range, tt_cold_smallcap (0 C, small MIM) and tt_hot_largecap (70 C, large MIM), and every row runs there with the same limits. Calibration picks code 20 and code 47 at these corners, against code 31 at tt, ss_cold and ff_hot, and brings the cutoff from 12285 Hz and 8249 Hz to 10114 Hz and 10045 Hz.
+     - The f3db row at both corners (``signoff sim signoff/rutlaf.toml cal --corner tt_cold_smallcap --samples 0``, and ``--corner tt_hot_largecap``).
+   * - C5
+     - In unity feedback the replica settles with Ci / G, about 0.68 clock periods, so it cannot auto-zero with Ci on its output in one reset period.
+     - serious
+     - Confirmed in the first whole-circuit runs, where returning Ci to vcm in reset kicked vcm and calibration settled two codes low. During az Ci is now emptied and disconnected from the OTA, which auto-zeroes with only the 4 pF on its input as load. When az falls, a short window charges the top plate to vthr, which is also the comparator's reference.
+     - ``benches/blocks/run replica_trial CORNER`` at tt, ss_cold and ff_hot, and the f3db row.

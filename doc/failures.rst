@@ -1,0 +1,88 @@
+Design failures
+===============
+
+Each entry is a failure met while the first cut was designed, with its cause and the fix. Figures are from the schematic at tt unless another corner is named.
+
+OTA and core
+------------
+
+Series degeneration gave HD3 of -38 dB
+   Two triode devices in series between the pair's sources, each gated by one input, only scale the plain pair's tanh curve in weak inversion. HD3 at 25 mV peak stayed at -37.9 dB to -38.1 dB for every width tried, against the -50 dB that the distortion budget gives each OTA. The two devices now sit in parallel between the sources. The cubic null lies at a triode-to-pair W/L ratio of 0.83 in the kit's models (0.5 in the simple weak-inversion model), where HD3 is -76 dB.
+
+Low A0 and offset from the first mirrors
+   Wide, short cascode tops left the mirror bottoms at 60 mV to 90 mV of drain voltage, and the kit's NMOS has an Early voltage of only 1 V to 3 V in weak inversion. A0 was 49.5 dB and the systematic offset -3.5 mV. The output mirror is now cascoded with its gates on the tail reference, and every bottom device sits at 0.11 V or more.
+
+NMOS diodes below 4 UT at ff_hot
+   The kit's NMOS threshold is near zero at ff_hot, so wide diodes sat at 80 mV or less. The offset reached -7 mV and the tail ran 3.5% high. The tail bottoms are now stacks of long devices in moderate inversion, and the output mirror bottoms are narrow.
+
+Integrator phase lag of about 1 degree
+   Mirror areas sized for offset, flicker noise and A0 put the OTA's internal poles near 0.6 MHz, and the core's ripple was 0.63 dB (0.81 dB at ff_hot). Each node capacitor now sits behind a series rppd resistor whose zero cancels the lag, and the ripple is 0.10 dB.
+
+Output node left open
+   The first core netlist named the last node v5 and left the vout port unconnected, so the matrix was singular. The node is now vout.
+
+Bias and common-mode reference
+------------------------------
+
+Bias outputs 74% high
+   Long NMOS devices still gain about 20% of current from 0.2 V to 0.8 V of drain voltage in weak inversion. Every NMOS mirror in the bias block is now cascoded.
+
+Off-state leakage at ff_hot
+   The output bank and a wide NMOS switch leaked 84 pA with en low, and NMOS switches and a pull-down leaked nanoamperes. The enable switches are now narrow, long PMOS devices (7.3 pA at ff_hot), and the pull-down was removed.
+
+Unit current 7.9% high at ff_hot
+   Diode drains sat near 3 UT, and gate tunnelling loaded the DAC line. The diodes and DAC units now run at a higher current density (3.0% high).
+
+Replica against t1 mismatch
+   With 48 um2 bank units the two 12-unit groups differed by 0.44% rms. The units are now 72 um2 (0.35% rms).
+
+vcm 27 mV low at ff_hot
+   One pair device left saturation, the NMOS mirror's drain-voltage effect added about 9%, and the divider load unbalanced the pair. The pair's bulk is now tied to vdd, the mirror is long and narrow, and its 12 : 9 ratio leaves the divider current to the output.
+
+Slow vcm start-up
+   Bypass capacitors that did not match the tap's own parasitics left a 107 us divider mode, and the first replica's 16 pF of reset load on vcm stretched the start-up to 278 us. The bypass capacitors were trimmed and the decoupling cut from 15 pF to 7 pF. Once the replica no longer loaded vcm with Ci, the decoupling went back to 15 pF, and vcm settles within 1 mV in 199 us at the slowest corner.
+
+Start-up bench without an operating point
+   With the real replica in the start-up bench, the operating point failed at ss_cold, and at tt it left the replica's hold latch balanced near 0.61 V. With en and az low, the replica's inner nodes have no DC path and its OTA no bias. The bench now starts those nodes at 0 V with the latch cleared, as at power-up.
+
+Noise analysis on floating nodes
+   The vcm noise bench with the real replica and az low read 171 uV, and a lone wire capacitance on a floating replica node read 620 uV. Nodes with no DC path make .noise meaningless. The bench models the replica's gp node as its two capacitors, which agree with the real replica within 0.1% where both can run (az high).
+
+Replica and comparator
+----------------------
+
+Auto-zero disturbed by charging Ci
+   Ci takes 3.2 pC from vthr in every trial. Drawn during az, that charge dipped vthr through the host's 10 kOhm, vcm_ref passed the dip to vcm, and gm lagged vcm by 0.25 mV at the end of az (about 0.75% of G). The first trial decided 3 mV away from the others. Ci is now emptied during az and charged to vthr in a window of about 4 us after az falls.
+
+Top-plate switch leaking at ff_hot
+   A switch from Ci's top plate to vss leaked 0.45 nA at ff_hot and made the ramp 2.5% fast. The top plate is now shorted to the bottom plate through a stack of two devices, which see -0.4 V on the gate while the bottom plate sits at vthr during the ramp.
+
+Leak into the emptied top plate
+   A single NMOS from the OTA output to the top plate leaked 0.2 nA at ff_hot while the plate sat at vss during az. The auto-zero stored that current as an offset, and the ramp read 1.6% slow. The switch is split, and its middle node is held at vthr while run is low.
+
+Comparator offset from leaky resets
+   Minimum-length reset devices leaked a large part of the starved tail current and gave about 1 mV of offset each. The resets are now 0.3 um by 2 um.
+
+Comparator kickback
+   At the strobe the input pair draws about 6 fC from each input, and the unequal source impedances turned that into -0.3 mV to -0.6 mV of offset. Two 4.9 fF MIM capacitors to clkb return the charge. A MOS dummy gated from the inputs was tried first and dropped, because its gate tunnelling put up to 1 nA on an input at ff_hot.
+
+Offset bench that read mismatch as G
+   replica_offset took G from two monitor OTAs driven in opposite directions, so with mismatch their own offsets entered the difference. One sample read G as 24.9 nS instead of about 393 nS, and its residual offset as 287 uV instead of 18 uV. G now comes from one OTA whose input steps from +0.5 mV to -0.5 mV.
+
+Whole circuit
+-------------
+
+Calibration two codes low from a kick on vcm
+   The first replica returned Ci's top plate to vcm at the start of every reset, so each trial pushed Ci vthr (3.2 pC) into vcm, and a charge-balance capacitor on vcm did not keep the error out of the auto-zero. Calibration picked code 27 at tt and the cutoff was 9431 Hz. Ci is now emptied during az and charged to vthr only after it, the comparator compares the ramp with vthr, and the reset draws nothing from vcm.
+
+Calibrated cutoff 2.7% low
+   With the step attenuation at a = 0.680 the reworked replica calibrated to code 29 at tt, and the cutoff was 9731 Hz. The ratio had been set from the replica's block testbenches alone, and in the whole circuit the balance came out 2.7% from the filter's design point. The parts of that error have not been separated. Ca was lengthened from 57.64 um to 60.09 um, which lowers a by 2.75%, and calibration now picks code 31 with the cutoff at 10030 Hz.
+
+Held-code operating point did not converge
+   The first held-code AC run left the replica with az, intg and strobe low. Its input and step nodes then had no DC path, its phase latch had two stable states, and ngspice fell back to a transient operating point with vcm at 14 mV (f3db 446 Hz). The logic now holds az high once done is set, which parks the replica in reset with every node defined, and the benches hold the same state.
+
+Control-section comparisons
+   In an ngspice control section, ``>`` is an output redirect. The code read-back now uses ``gt``.
+
+Repeated time points
+   ngspice writes a breakpoint as two rows with the same time, and the first measurement code refused such records. Repeated times are now kept once, with their last value.
