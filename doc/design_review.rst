@@ -76,8 +76,8 @@ Second reading
    * - C1
      - An ADC that samples at 40 kS/s with a 2 us track window shares the 6 pF of node 5 with its 2 pF capacitor, which keeps the previous sample. At 8 kHz that loses about 1.7 dB against the 0.5 dB ripple limit, while the testbenches' fixed 2 pF hides it.
      - serious
-     - Open. The ADC's sample rate and least track time must be stated, and ripple and cutoff held on a switched 2 pF sampler. Node 5 may need a buffer.
-     - Not built. It stands on the list of open items.
+     - Confirmed and open. At 40 kS/s with a 2 us window the sampled gain at 8 kHz is 1.33 dB below that with a fixed 2 pF, at tt. The ADC's sample rate and least track time must be stated, ripple and cutoff held on a switched 2 pF sampler, and node 5 buffered or the window lengthened.
+     - ``benches/blocks/run core_sampler tt``. The fix is not built, and the case stands on the list of open items.
    * - C2
      - Two series triode devices, each gated by one input, only scale the plain pair's curve in weak inversion, so HD3 at 25 mV peak is about -39 dB.
      - serious

@@ -15,6 +15,9 @@ Low A0 and offset from the first mirrors
 NMOS diodes below 4 UT at ff_hot
    The kit's NMOS threshold is near zero at ff_hot, so wide diodes sat at 80 mV or less. The offset reached -7 mV and the tail ran 3.5% high. The tail bottoms are now stacks of long devices in moderate inversion, and the output mirror bottoms are narrow.
 
+Sampling ADC costs 1.33 dB at 8 kHz (open)
+   An ADC that samples node 5 at 40 kS/s with a 2 us track window and keeps its last sample shares charge with C5 at every sample, and node 5 cannot recover within the window. The sampled gain at 8 kHz falls 1.33 dB against a fixed 2 pF load, more than the 0.5 dB ripple limit. Not fixed yet. Node 5 needs a buffer, or the ADC a longer track window.
+
 Integrator phase lag of about 1 degree
    Mirror areas sized for offset, flicker noise and A0 put the OTA's internal poles near 0.6 MHz, and the core's ripple was 0.63 dB (0.81 dB at ff_hot). Each node capacitor now sits behind a series rppd resistor whose zero cancels the lag, and the ripple is 0.10 dB.
 
