@@ -1,5 +1,6 @@
 Rutlaf core frequency response
 .include ../../circuits/core.spice
+.include core_tails.inc
 
 * Supply, common mode and source
 vsupply vdd 0 {vdd}
@@ -9,33 +10,16 @@ rsource source vin 10k
 cadc vout 0 2p
 
 * Tail currents in units of 3.125 nA at the centre code
-.param unit=3.125n
-ibt1 vdd ib_t1 {12*unit}
-ib12 vdd ib_12 {12*unit}
-ib21 vdd ib_21 {10*unit}
-ib23 vdd ib_23 {10*unit}
-ib32 vdd ib_32 {7*unit}
-ib34 vdd ib_34 {7*unit}
-ib43 vdd ib_43 {10*unit}
-ib45 vdd ib_45 {10*unit}
-ib54 vdd ib_54 {12*unit}
-ibt5 vdd ib_t5 {12*unit}
+.param tail_scale=1
+xtails ib_t1 ib_12 ib_21 ib_23 ib_32 ib_34 ib_43 ib_45 ib_54 ib_t5 vdd core_tails
 
 xcore vin vout vcm ib_t1 ib_12 ib_21 ib_23 ib_32 ib_34 ib_43 ib_45 ib_54 ib_t5 vdd 0 core
 
 .control
 * Scale every tail current, then measure the response
 foreach scale 1.0 0.9 1.1
-  alter ibt1 dc = 37.5e-9 * $scale
-  alter ib12 dc = 37.5e-9 * $scale
-  alter ib21 dc = 31.25e-9 * $scale
-  alter ib23 dc = 31.25e-9 * $scale
-  alter ib32 dc = 21.875e-9 * $scale
-  alter ib34 dc = 21.875e-9 * $scale
-  alter ib43 dc = 31.25e-9 * $scale
-  alter ib45 dc = 31.25e-9 * $scale
-  alter ib54 dc = 37.5e-9 * $scale
-  alter ibt5 dc = 37.5e-9 * $scale
+  alterparam tail_scale = $scale
+  reset
   ac dec 200 1 100k
   let gain = vdb(vout)
   let freq = real(frequency)

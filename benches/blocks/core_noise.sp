@@ -1,5 +1,6 @@
 Rutlaf core noise and power
 .include ../../circuits/core.spice
+.include core_tails.inc
 
 * Supply, common mode and source
 vsupply vdd 0 {vdd}
@@ -9,17 +10,8 @@ rsource source vin 10k
 cadc vout 0 2p
 
 * Tail currents at the centre code, drawn from the supply
-.param unit=3.125n
-ibt1 vdd ib_t1 {12*unit}
-ib12 vdd ib_12 {12*unit}
-ib21 vdd ib_21 {10*unit}
-ib23 vdd ib_23 {10*unit}
-ib32 vdd ib_32 {7*unit}
-ib34 vdd ib_34 {7*unit}
-ib43 vdd ib_43 {10*unit}
-ib45 vdd ib_45 {10*unit}
-ib54 vdd ib_54 {12*unit}
-ibt5 vdd ib_t5 {12*unit}
+.param tail_scale=1
+xtails ib_t1 ib_12 ib_21 ib_23 ib_32 ib_34 ib_43 ib_45 ib_54 ib_t5 vdd core_tails
 
 xcore vin vout vcm ib_t1 ib_12 ib_21 ib_23 ib_32 ib_34 ib_43 ib_45 ib_54 ib_t5 vdd 0 core
 

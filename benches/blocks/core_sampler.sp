@@ -1,5 +1,6 @@
 Rutlaf core into a sampling ADC
 .include ../../circuits/core.spice
+.include core_tails.inc
 
 * Sample at 40 kS/s with a 2 us track window
 * The hold capacitor keeps its last sample between windows, so each window shares charge
@@ -22,22 +23,10 @@ sadc vout_switched hold clock 0 sampler
 .model sampler sw vt=0.6 vh=0.1 ron=1k roff=1e13
 chold hold 0 2p
 
-* Tail currents in units of 3.125 nA at the centre code
-.param unit=3.125n
-.subckt tails ib_t1 ib_12 ib_21 ib_23 ib_32 ib_34 ib_43 ib_45 ib_54 ib_t5 vdd
-ibt1 vdd ib_t1 {12*unit}
-ib12 vdd ib_12 {12*unit}
-ib21 vdd ib_21 {10*unit}
-ib23 vdd ib_23 {10*unit}
-ib32 vdd ib_32 {7*unit}
-ib34 vdd ib_34 {7*unit}
-ib43 vdd ib_43 {10*unit}
-ib45 vdd ib_45 {10*unit}
-ib54 vdd ib_54 {12*unit}
-ibt5 vdd ib_t5 {12*unit}
-.ends tails
-xtails_fixed a1 a2 a3 a4 a5 a6 a7 a8 a9 a10 vdd tails
-xtails_switched b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 vdd tails
+* Tail currents at the centre code
+.param tail_scale=1
+xtails_fixed a1 a2 a3 a4 a5 a6 a7 a8 a9 a10 vdd core_tails
+xtails_switched b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 vdd core_tails
 xcore_fixed vin_fixed vout_fixed vcm a1 a2 a3 a4 a5 a6 a7 a8 a9 a10 vdd 0 core
 xcore_switched vin_switched vout_switched vcm b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 vdd 0 core
 

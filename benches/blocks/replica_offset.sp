@@ -5,35 +5,16 @@ Replica residual offset after auto-zero
 
 .param period={1/32768}
 
-* Supplies and references
-* vstep is held at zero and vthr at 0.3 V, so that the top plate of Ci sits at vcm during the
-* integration and only the residual offset moves it.
-vsupply vdd 0 {vdd}
-vlogic vddl 0 {vdd}
-ibias_rep vdd ib 37.5n
-vcm_source vcm_s 0 0.6
-rcm vcm_s vcm 10k
-ccm vcm 0 7p
-vthr_source thr_s 0 0.3
-rthr thr_s vthr 10k
-vstep_source step_s 0 0
-rstep step_s vstep 1k
+* Hold vstep at zero and vthr at 0.3 V
+* The top plate of Ci then sits at vcm during the integration, and only the residual offset moves it.
+.param ibias=37.5n vthr_level=0.3 vstep_level=0
+.include replica_fixture.inc
 
-* Drive the phases through kit cells, a long az first and then one normal trial
+* Drive a long az first and then one normal trial
 vaz_logic az_l 0 pwl(0 {vdd} {9.5*period} {vdd} {9.5*period+2n} 0 {19.5*period} 0 {19.5*period+2n} {vdd}
 + {20.5*period} {vdd} {20.5*period+2n} 0)
 vintg_logic intg_l 0 pwl(0 0 {10*period} 0 {10*period+2n} {vdd} {18*period} {vdd} {18*period+2n} 0
 + {21*period} 0 {21*period+2n} {vdd} {29*period} {vdd} {29*period+2n} 0)
-xaz_buf az az_l vddl 0 sg13g2_buf_1
-xaz_inv azb az_l vddl 0 sg13g2_inv_1
-xintg_buf intg intg_l vddl 0 sg13g2_buf_1
-xintg_inv intgb intg_l vddl 0 sg13g2_inv_1
-
-* Replica with the comparator as its load, strobe held low
-xreplica ramp vcm vthr vstep ib az azb intg intgb vdd 0 replica
-xcomparator vthr ramp 0 decision vdd 0 comparator
-xload decision_buffered decision vddl 0 sg13g2_buf_1
-xwire ramp 0 cparasitic c=10f
 
 * Measure G on one more OTA at the same ib, output held at vcm
 * Its input steps from +0.5 mV to -0.5 mV, so that its own offset cancels in the difference.

@@ -5,43 +5,23 @@ Replica ramp against the OTA's small-signal G
 
 .param period={1/32768} scale=1 ibias={37.5n*scale}
 
-* Supplies and references
-vsupply vdd 0 {vdd}
-vlogic vddl 0 {vdd}
-ibias_rep vdd ib {ibias}
-vcm_source vcm_s 0 0.6
-rcm vcm_s vcm 10k
-ccm vcm 0 7p
-vthr_source thr_s 0 0.4
-rthr thr_s vthr 10k
-vstep_source step_s 0 50m
-rstep step_s vstep 1k
+* Bias at a scaled 37.5 nA, with the 50 mV step and a 0.4 V threshold
+.param vthr_level=0.4 vstep_level=50m
+.include replica_fixture.inc
 
-* Drive the phases through kit cells, a long az first and then one normal trial
+* Drive a long az first and then one normal trial
 vaz_logic az_l 0 pwl(0 {vdd} {9.5*period} {vdd} {9.5*period+2n} 0 {19.5*period} 0 {19.5*period+2n} {vdd}
 + {20.5*period} {vdd} {20.5*period+2n} 0)
 vintg_logic intg_l 0 pwl(0 0 {10*period} 0 {10*period+2n} {vdd} {18*period} {vdd} {18*period+2n} 0
 + {21*period} 0 {21*period+2n} {vdd} {29*period} {vdd} {29*period+2n} 0)
-xaz_buf az az_l vddl 0 sg13g2_buf_1
-xaz_inv azb az_l vddl 0 sg13g2_inv_1
-xintg_buf intg intg_l vddl 0 sg13g2_buf_1
-xintg_inv intgb intg_l vddl 0 sg13g2_inv_1
 
-* Replica with the comparator as its load, strobe held low
-xreplica ramp vcm vthr vstep ib az azb intg intgb vdd 0 replica
-xcomparator vthr ramp 0 decision vdd 0 comparator
-xload decision_buffered decision vddl 0 sg13g2_buf_1
-xwire ramp 0 cparasitic c=10f
-
-* Measure G on two more OTAs at the same ib, output held at vcm, mid-ramp
-ibias_plus vdd ib_plus {ibias}
-ibias_minus vdd ib_minus {ibias}
-vin_plus in_plus 0 0.6005
-vin_minus in_minus 0 0.5995
-vout_plus out_plus 0 0.6
-vout_minus out_minus 0 0.6
-xota_plus in_plus in_minus out_plus ib_plus vdd 0 ota
-xota_minus in_minus in_plus out_minus ib_minus vdd 0 ota
+* Measure G on one more OTA at the same ib, output held at vcm
+* Its input steps from +0.5 mV to -0.5 mV, so that its own offset cancels in the difference.
+ibias_monitor vdd ib_monitor {ibias}
+vin_plus in_plus 0 pwl(0 0.6005 {15*period} 0.6005 {15*period+10n} 0.5995)
+vin_minus in_minus 0 0.6
+vout_monitor out_monitor 0 0.6
+xota_monitor in_plus in_minus out_monitor ib_monitor vdd 0 ota
 
 * Carry Ci of the corner into the control section, in pF
 vci ci_value 0 {(cap_carea*73.03*73.03 + 40e-18*4*73.03)*1e12}
@@ -80,8 +60,9 @@ foreach percent 70 100 140 0
   meas tran v_start find v(ramp) at=$&t_start
   meas tran v_end find v(ramp) at=$&t_end
   meas tran threshold find v(vthr) at=$&t_end
-  meas tran i_plus find i(vout_plus) at=$&t_az
-  meas tran i_minus find i(vout_minus) at=$&t_az
+  let t_plus = 15*period - 0.1u
+  meas tran i_plus find i(vout_monitor) at=$&t_plus
+  meas tran i_minus find i(vout_monitor) at=$&t_az
 
   * Take the ramp current from the slope and the top-plate capacitance
   * The jump of the top plate when its bottom plate rises to vthr gives Ci + Cp, the
@@ -90,7 +71,7 @@ foreach percent 70 100 140 0
   let top_start = v_start + slope*0.1u
   let c_top = ci_pf*1e-12*(bottom_ramp - bottom_gap)/(top_start - top_gap)
   let i_ramp = slope*c_top
-  let g = (i_plus - i_minus)/2e-3
+  let g = (i_plus - i_minus)/1e-3
   let step = (plus_gap - minus_gap) - (plus_ramp - minus_ramp)
   let a_eff = step/0.05
   let ramp_deviation_pct = (i_ramp/(g*step) - 1)*100

@@ -5,31 +5,13 @@ Replica ramp current over the output swing
 
 .param period={1/32768}
 
-* Supplies and references
-vsupply vdd 0 {vdd}
-vlogic vddl 0 {vdd}
-ibias_rep vdd ib 37.5n
-vcm_source vcm_s 0 0.6
-rcm vcm_s vcm 10k
-ccm vcm 0 7p
-vthr_source thr_s 0 0.4
-rthr thr_s vthr 10k
-vstep_source step_s 0 50m
-rstep step_s vstep 1k
+* Bias at 37.5 nA, with the 50 mV step and a 0.4 V threshold
+.param ibias=37.5n vthr_level=0.4 vstep_level=50m
+.include replica_fixture.inc
 
-* Drive the phases through kit cells, az and then one integration
+* Drive az and then one integration
 vaz_logic az_l 0 pwl(0 {vdd} {9.5*period} {vdd} {9.5*period+2n} 0)
 vintg_logic intg_l 0 pwl(0 0 {10*period} 0 {10*period+2n} {vdd} {18*period} {vdd} {18*period+2n} 0)
-xaz_buf az az_l vddl 0 sg13g2_buf_1
-xaz_inv azb az_l vddl 0 sg13g2_inv_1
-xintg_buf intg intg_l vddl 0 sg13g2_buf_1
-xintg_inv intgb intg_l vddl 0 sg13g2_inv_1
-
-* Replica with the comparator as its load, strobe held low
-xreplica ramp vcm vthr vstep ib az azb intg intgb vdd 0 replica
-xcomparator vthr ramp 0 decision vdd 0 comparator
-xload decision_buffered decision vddl 0 sg13g2_buf_1
-xwire ramp 0 cparasitic c=10f
 
 * Hold the top plate above the ramp's start, then at nine levels from 0.8 V down to 0.4 V
 vforce_source force_s 0 pwl(0 0.4 {10*period} 0.4

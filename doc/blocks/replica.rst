@@ -87,7 +87,7 @@ Results
 
 The testbenches feed vthr through 10 kOhm and vstep through 1 kOhm, drive az, azb, intg and intgb (and the strobe) through sg13g2_buf_1 and sg13g2_inv_1 cells as the top level does, and feed ib from an ideal current source. The replica's out carries the comparator, connected as at the top level with vthr on inp, and 10 fF of wire. replica_ramp, replica_offset and replica_swing hold vcm at 0.6 V through 10 kOhm with 7 pF. replica_trial uses vcm_ref itself, biased with 25 nA, with 60 fF of wire on vcm.
 
-replica_ramp runs a long az and then one normal trial, at 70%, 100% and 140% of 37.5 nA and then at the current whose ramp ends at vthr (the balance current). It takes the ramp current from the slope of the top plate times Ci + Cp, with Ci + Cp found from the jump of the top plate when the bottom plate rises, and G from two more OTAs at the same ib with their outputs held at 0.6 V. ramp_deviation_pct is the ramp current over G a vstep, less one, in percent, with a vstep the measured step between gp and gm. Only the balance figure describes a ramp that ends at vthr. At 70% and 140% the ramp ends near 0.52 V and 0.25 V at tt, so those figures include the output conductance over a different range. replica_swing holds the top plate at 0.95 V and then at nine levels from 0.8 V to 0.4 V during intg. replica_offset holds vstep at zero and vthr at 0.3 V, so that the top plate sits at vcm during the integration, and refers the drift of Ci over the eight periods to the OTA input. It takes G from one more OTA whose input steps from +0.5 mV to -0.5 mV, so that this OTA's own offset cancels with mismatch. replica_trial finds the balance current and runs seven trials with the logic's timing, at the balance current plus 0.75%, minus 0.75%, plus 0.75%, plus 20%, plus 0.75%, minus 20% and minus 0.75%. It checks each decision against the ramp's end at the strobe. The threshold shift is the change of the ramp's end between two trials at the same current, one after a ramp that ended near vthr and one after a ramp that ended about 80 mV below it (shift_after_low) or above it (shift_after_high), and in percent it is that change over the ramp's drop.
+replica_ramp runs a long az and then one normal trial, at 70%, 100% and 140% of 37.5 nA and then at the current whose ramp ends at vthr (the balance current). It takes the ramp current from the slope of the top plate times Ci + Cp, with Ci + Cp found from the jump of the top plate when the bottom plate rises, and G from one more OTA at the same ib with its output held at 0.6 V. ramp_deviation_pct is the ramp current over G a vstep, less one, in percent, with a vstep the measured step between gp and gm. Only the balance figure describes a ramp that ends at vthr. At 70% and 140% the ramp ends near 0.52 V and 0.25 V at tt, so those figures include the output conductance over a different range. replica_swing holds the top plate at 0.95 V and then at nine levels from 0.8 V to 0.4 V during intg. replica_offset holds vstep at zero and vthr at 0.3 V, so that the top plate sits at vcm during the integration, and refers the drift of Ci over the eight periods to the OTA input. It takes G in the same way as replica_ramp, from one more OTA whose input steps from +0.5 mV to -0.5 mV, so that this OTA's own offset cancels with mismatch. replica_trial finds the balance current and runs seven trials with the logic's timing, at the balance current plus 0.75%, minus 0.75%, plus 0.75%, plus 20%, plus 0.75%, minus 20% and minus 0.75%. It checks each decision against the ramp's end at the strobe. The threshold shift is the change of the ramp's end between two trials at the same current, one after a ramp that ended near vthr and one after a ramp that ended about 80 mV below it (shift_after_low) or above it (shift_after_high), and in percent it is that change over the ramp's drop.
 
 Every figure comes from the schematic, with junction areas and estimated wire loads. Run each command from the project root.
 
@@ -147,7 +147,7 @@ Every figure comes from the schematic, with junction areas and estimated wire lo
      - tt, ss_cold, ff_hot
      - ``benches/blocks/run replica_swing CORNER``
    * - Current at 0.95 V over the current at 0.8 V, less one (headroom_pct)
-     - +0.78%, +1.34%, +0.93%
+     - +0.81%, +1.34%, +0.93%
      - tt, ss_cold, ff_hot
      - ``benches/blocks/run replica_swing CORNER``
    * - Mean ramp current, 0.8 V to 0.4 V (ramp_mean_na)
