@@ -2,7 +2,7 @@
 
 .include ota.spice
 
-.subckt replica out vcm vthr vstep ib az azb intg intgb vdd vss
+.subckt replica out vcm vthr vstep ib az azb intg intgb on vdd vss
 
 * Filter OTA, auto-zeroed on gm during az
 XOTA gp gm amp ib vdd vss ota
@@ -77,6 +77,10 @@ XSTAN2 mid run amp vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u 
 XSTM mid runb vthr vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as XSTAN1, its leakage comes from vthr
 XSTAP out runb amp vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ conducts near 0.8 V where the NMOS is weak
 XSBT bot run vthr vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 8 pF in well under a microsecond
+
+* Hold the OTA output at vdd while the replica is off
+* With az high the hold also defines gm. The OTA drives amp whenever on is high, so the 3.4 pA of leakage at ff_hot is negligible.
+XHA amp on vdd vdd sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ narrow and long, as the core's holds
 
 * Wire loads
 XCW1 out vss cparasitic c=5f

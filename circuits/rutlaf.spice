@@ -43,8 +43,8 @@ xcmp_buf cmp decision vdd vss sg13g2_buf_1
 xbias iref en enb d5 d4 d3 d2 d1 d0 d5b d4b d3b d2b d1b d0b rep_en rep_enb
 + ib_t1 ib_12 ib_21 ib_23 ib_32 ib_34 ib_43 ib_45 ib_54 ib_t5 ib_rep ib_vcm vdd vss bias
 xvcm vthr vcm tap tap ib_vcm vdd vss vcm_ref
-xcore vin vout vcm ib_t1 ib_12 ib_21 ib_23 ib_32 ib_34 ib_43 ib_45 ib_54 ib_t5 vdd vss core
-xreplica ramp vcm vthr vstep ib_rep az_a azb intg_a intgb vdd vss replica
+xcore vin vout vcm ib_t1 ib_12 ib_21 ib_23 ib_32 ib_34 ib_43 ib_45 ib_54 ib_t5 en vdd vss core
+xreplica ramp vcm vthr vstep ib_rep az_a azb intg_a intgb rep_en vdd vss replica
 xcomparator vthr ramp strobe_a decision vdd vss comparator
 
 * Estimated wire loads between blocks

@@ -30,9 +30,10 @@ XC2 vcm tap cap_cmim w=36.5e-6 l=36.5e-6 $ 2 pF, same unit as XC1
 XC3 tap vss cap_cmim w=27.7e-6 l=36.5e-6 $ 1.52 pF, trimmed for the tap parasitics
 
 * Decouple vcm
-* XC4 alone sets the loop's crossing, because the replica's gp (4.1 pF) is on vcm only while az is high.
+* XC4 and XC5 alone set the loop's crossing, because the replica's gp (4.1 pF) is on vcm only while az is high.
 * When az first rises, gp takes about 0.1 V off vcm, which must be restored before the first trial.
-XC4 vcm vss cap_cmim w=99.95e-6 l=99.95e-6 $ 15 pF, the loop crosses unity near 10 kHz
+XC4 vcm vss cap_cmim w=70.71e-6 l=70.71e-6 $ 7.5 pF, two units give the 15 pF at which the loop crosses unity near 10 kHz
+XC5 vcm vss cap_cmim w=70.71e-6 l=70.71e-6 $ as XC4, since one MIM device may be 5625 um2 at most
 
 * Load the wires
 XCW_tail tail vss cparasitic c=3f

@@ -37,7 +37,7 @@ module cal_sar #(
   assign run    = sync[1];
   assign rep_on = run & ~done;
 
-  // Park the replica in reset once done, so that none of its nodes floats
+  // Hold the replica in reset while powered down and once done, so that none of its nodes floats
   assign az = az_trial | done;
 
   // Sequence the start-up wait and the six trials
@@ -76,10 +76,10 @@ module cal_sar #(
   // Move az and strobe on falling edges, half a period clear of intg
   always_ff @(negedge clk or negedge en) begin
     if (!en) begin
-      az_trial <= 1'b0;
+      az_trial <= 1'b1;
       strobe   <= 1'b0;
     end else begin
-      az_trial <= run && !done && (starting || step == 4'd0);
+      az_trial <= !run || (!done && (starting || step == 4'd0));
       strobe   <= run && !done && !starting && step == DECIDE;
     end
   end

@@ -27,8 +27,8 @@ chold hold 0 2p
 .param tail_scale=1
 xtails_fixed a1 a2 a3 a4 a5 a6 a7 a8 a9 a10 vdd core_tails
 xtails_switched b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 vdd core_tails
-xcore_fixed vin_fixed vout_fixed vcm a1 a2 a3 a4 a5 a6 a7 a8 a9 a10 vdd 0 core
-xcore_switched vin_switched vout_switched vcm b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 vdd 0 core
+xcore_fixed vin_fixed vout_fixed vcm a1 a2 a3 a4 a5 a6 a7 a8 a9 a10 vdd vdd 0 core
+xcore_switched vin_switched vout_switched vcm b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 vdd vdd 0 core
 
 .option method=gear reltol=1e-4
 

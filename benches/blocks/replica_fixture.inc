@@ -20,7 +20,7 @@ xintg_buf intg intg_l vddl 0 sg13g2_buf_1
 xintg_inv intgb intg_l vddl 0 sg13g2_inv_1
 
 * Load the replica with the comparator, strobe held low
-xreplica ramp vcm vthr vstep ib az azb intg intgb vdd 0 replica
+xreplica ramp vcm vthr vstep ib az azb intg intgb vdd vdd 0 replica
 xcomparator vthr ramp 0 decision vdd 0 comparator
 xload decision_buffered decision vddl 0 sg13g2_buf_1
 xwire ramp 0 cparasitic c=10f

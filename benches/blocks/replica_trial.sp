@@ -41,7 +41,7 @@ xintg_inv intgb intg_l vddl 0 sg13g2_inv_1
 xstrobe_buf strobe strobe_l vddl 0 sg13g2_buf_1
 
 * Replica, comparator as at the top level, and the decision's kit buffer
-xreplica ramp vcm vthr vstep ib az azb intg intgb vdd 0 replica
+xreplica ramp vcm vthr vstep ib az azb intg intgb vdd vdd 0 replica
 xcomparator vthr ramp strobe decision vdd 0 comparator
 xload decision_buffered decision vddl 0 sg13g2_buf_1
 xwire_ramp ramp 0 cparasitic c=10f

@@ -58,7 +58,7 @@ vstep_source step_source 0 50m
 rstep step_source vstep 1k
 
 * Connect the replica, biased from ib_rep
-xreplica ramp vcm vthr vstep ib_rep az azb intg intgb vdd 0 replica
+xreplica ramp vcm vthr vstep ib_rep az azb intg intgb vdd vdd 0 replica
 xwire_ramp ramp 0 cparasitic c=10f
 
 * Load each core output with a stand-in OTA diode
