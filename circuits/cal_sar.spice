@@ -10,8 +10,13 @@ ainputs [clk en cmp] [clk_d en_d cmp_d] cal_sar_input
 .model cal_sar_input adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=100p fall_delay=100p
 
 * Run the logic
-alogic [clk_d en_d cmp_d] [run_d rep_on_d az_d intg_d strobe_d done_d c5_d c4_d c3_d c2_d c1_d c0_d] cal_sar_logic
+alogic [clk_d en_d cmp_d] [run_d rep_on_d az_n intg_d strobe_d done_d c5_n c4_d c3_d c2_d c1_d c0_d] cal_sar_logic
 .model cal_sar_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/cal_sar.vvp"]
+
+* Restore the outputs that cross inverted
+ainvert_az az_n az_d cal_sar_restore
+ainvert_c5 c5_n c5_d cal_sar_restore
+.model cal_sar_restore d_inverter rise_delay=10p fall_delay=10p
 
 * Drive the outputs with cell-like edges
 aoutputs [run_d rep_on_d az_d intg_d strobe_d done_d c5_d c4_d c3_d c2_d c1_d c0_d]

@@ -7,6 +7,9 @@ module cal_sar_cosim (
   output logic [11:0] out
 );
 
+  logic       az;
+  logic [5:0] code;
+
   // Order the vectors as the SPICE instance lists its nodes
   cal_sar logic_core (
     .clk    (in[2]),
@@ -14,11 +17,18 @@ module cal_sar_cosim (
     .cmp    (in[0]),
     .run    (out[11]),
     .rep_on (out[10]),
-    .az     (out[9]),
+    .az     (az),
     .intg   (out[8]),
     .strobe (out[7]),
     .done   (out[6]),
-    .code   (out[5:0])
+    .code   (code)
   );
+
+  // Invert the outputs that reset high
+  // d_cosim reads 0 on every output until the logic first runs, so az and code[5] cross
+  // inverted and the SPICE view turns them back. The operating point then sees the reset state.
+  assign out[9]   = ~az;
+  assign out[5]   = ~code[5];
+  assign out[4:0] = code[4:0];
 
 endmodule
