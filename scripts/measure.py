@@ -11,6 +11,7 @@ import numpy
 CLOCK_LEVEL = 0.5        # share of vdd at which logic edges are taken
 POWER_WINDOW = 200e-6    # least window for the supply power after done
 SETTLE = 500e-6          # filter settling after done before a tone is read
+CODE_DELAY = 2e-6        # code read this long after done rises
 
 trapezoid = getattr(numpy, "trapezoid", None) or numpy.trapz
 
@@ -92,6 +93,26 @@ def cycles(t, clk, en, done, vdd):
     stop = first_rise(t, done, level, after=start)
     edges = crossings(t, clk, level)
     return int(numpy.count_nonzero((edges > start) & (edges <= stop)))
+
+
+def searches(t, clk, en, done, bits, vdd):
+    """Each search as (cycles, code): rising clock edges from the last en rise before each done rise, and the code then."""
+    level = CLOCK_LEVEL * vdd
+    rises = crossings(t, en, level)
+    edges = crossings(t, clk, level)
+    found = []
+    for stop in crossings(t, done, level):
+        before = rises[rises < stop]
+        if not len(before):
+            raise MeasureError(f"done rose at {stop:g} s before any en rise")
+        start = before[-1]
+        count = int(numpy.count_nonzero((edges > start) & (edges <= stop)))
+        code = sum(weight for weight, bit in zip((32, 16, 8, 4, 2, 1), bits)
+                   if numpy.interp(stop + CODE_DELAY, *_series(t, bit)) > level)
+        found.append((count, code))
+    if not found:
+        raise MeasureError("done never rose")
+    return found
 
 
 def mean_power(t, current, vdd, start, stop):
@@ -235,7 +256,22 @@ def noise_figures(folder):
     return {"noise_uv": integrated_noise(column(table, "frequency"), column(table, "onoise_spectrum")) * 1e6}
 
 
-BENCHES = {"cal": cal_figures, "thd": thd_figures, "noise": noise_figures}
+def restart_figures(folder):
+    tran = read_table(folder / "restart_tran.txt")
+    vdd = float(column(tran, "vdd_level")[0])
+    t = column(tran, "time")
+    bits = [column(tran, f"code{bit}") for bit in range(5, -1, -1)]
+    found = searches(t, column(tran, "clk"), column(tran, "en"), column(tran, "done"), bits, vdd)
+    first = found[0][1]
+    figures = {"searches": len(found),
+               "cycles_max": max(count for count, _ in found),
+               "code_step": max(abs(code - first) for _, code in found)}
+    held = read_table(folder / "restart_ac.txt")
+    figures["f3db_hz"] = f3db(column(held, "frequency"), column(held, "gain_db"))
+    return figures
+
+
+BENCHES = {"cal": cal_figures, "thd": thd_figures, "noise": noise_figures, "restart": restart_figures}
 
 
 def main(argv):

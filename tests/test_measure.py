@@ -138,6 +138,42 @@ class CycleTest(unittest.TestCase):
             measure.cycles(table["time"], table["clk"], table["en"], table["done"], 1.2)
 
 
+class SearchTest(unittest.TestCase):
+
+    def bits(self, table):
+        return [table[f"code{bit}"] for bit in range(5, -1, -1)]
+
+    def test_each_search(self):
+        table = load("tran_restart.txt")
+        found = measure.searches(table["time"], table["clk"], table["en"], table["done"], self.bits(table), 1.2)
+        self.assertEqual(found, [(38, 45), (26, 44), (44, 47)])
+
+    def test_done_before_en(self):
+        table = load("tran_restart.txt")
+        done = table["done"].copy()
+        done[(table["time"] > 1e-6) & (table["time"] < 3e-5)] = 1.2
+        with self.assertRaises(measure.MeasureError):
+            measure.searches(table["time"], table["clk"], table["en"], done, self.bits(table), 1.2)
+
+    def test_done_never_rises(self):
+        table = load("tran_restart.txt")
+        with self.assertRaises(measure.MeasureError):
+            measure.searches(table["time"], table["clk"], table["en"], 0 * table["done"], self.bits(table), 1.2)
+
+    def test_restart_figures(self):
+        folder = pathlib.Path(tempfile.mkdtemp(prefix="rutlaf-measure-"))
+        (folder / "restart_tran.txt").write_text((CASES / "tran_restart.txt").read_text())
+        (folder / "restart_ac.txt").write_text((CASES / "ac_rc_10k.txt").read_text())
+        figures = measure.restart_figures(folder)
+        self.assertEqual((figures["searches"], figures["cycles_max"], figures["code_step"]), (3, 44, 2))
+        self.assertAlmostEqual(figures["f3db_hz"], 1e4 * math.sqrt(10 ** 0.3 - 1), delta=5.0)
+
+    def test_restart_without_response(self):
+        folder = pathlib.Path(tempfile.mkdtemp(prefix="rutlaf-measure-"))
+        (folder / "restart_tran.txt").write_text((CASES / "tran_restart.txt").read_text())
+        self.assertEqual(measure.main(["measure.py", "restart", str(folder)]), 1)
+
+
 class PowerTest(unittest.TestCase):
 
     def test_after_done(self):

@@ -61,6 +61,22 @@ def main():
     # Done that never rises
     write("tran_no_done.txt", {"time": time, "clk": clock, "en": enable, "done": numpy.zeros_like(time)})
 
+    # Three searches: 38 rising edges to code 45, 26 after an en pulse to code 44, 44 to code 47
+    time = numpy.arange(0, 140 * period, period / 10)
+    clock = numpy.where((time % period) < period / 2, 0.0, vdd)
+    low = [(0, 3.3), (45, 50.3), (55.1, 55.3), (85, 86.3)]
+    enable = numpy.where(numpy.any([(time >= a * period) & (time < b * period) for a, b in low], axis=0), 0.0, vdd)
+    searches = [(40.7, 45, 45), (80.7, 85, 44), (130.2, 140, 47)]
+    done = numpy.zeros_like(time)
+    code = numpy.zeros_like(time, dtype=int)
+    for rise, fall, value in searches:
+        done[(time >= rise * period) & (time < fall * period)] = vdd
+        code[(time >= (rise - 1) * period) & (time < fall * period)] = value
+    columns = {"time": time, "clk": clock, "en": enable, "done": done}
+    columns.update({f"code{bit}": vdd * ((code >> bit) & 1) for bit in range(5, -1, -1)})
+    columns["vdd_level"] = numpy.full_like(time, vdd)
+    write("tran_restart.txt", columns)
+
     # Supply current of 10 uA before done at 1 ms and 2 uA after it, with the step on a repeated time point
     time = numpy.sort(numpy.concatenate([numpy.linspace(0, 2e-3, 997), [0.999e-3, 1e-3, 1e-3, 1.0005e-3]]))
     current = numpy.where(time < 1e-3, 10e-6, 2e-6)

@@ -1,0 +1,93 @@
+Rutlaf restarts of the calibration
+.include ../circuits/rutlaf.spice
+.include ../circuits/cal_sar.spice
+
+.param hold=0 held_code=32
+.param period={1/32768} edge=10n
+
+* Timeline of en and of the host's clock stop
+* Search 1 runs from t_on1. The clock stops at done, en falls for 100 us, and search 2 runs.
+* Search 3 is cut by a clock stop inside its first integration window, then en falls and rises.
+* Search 5 is cut by a 15 us en pulse inside its first trial.
+.param t_on1=20u t_off1=2.5m t_on2=2.6m
+.param t_off2=5.05m t_on3=5.1m
+.param t_stop={5.1m+14.3*period} t_off3=5.85m t_on4=5.9m
+.param t_off4=8.35m t_on5=8.4m
+.param t_pulse={8.4m+14.3*period} t_on6={8.4m+14.3*period+15u}
+
+* Supply and references
+vsupply vdd 0 {vdd}
+iiref 0 iref dc 100n
+vstep_source step_source 0 50m
+rstep step_source vstep 1k
+vthr_source thr_source 0 400m
+rthr thr_source vthr 10k
+
+* Quiet input through the source resistance
+vsignal signal 0 dc 0.6 ac 1
+rsource signal vin 10k
+
+* ADC sampling capacitor in track
+cadc vout 0 2p
+
+* Drive en through the timeline
+ven_source en_source 0 pwl(0 0 {t_on1} 0 {t_on1+edge} {vdd}
++ {t_off1} {vdd} {t_off1+edge} 0 {t_on2} 0 {t_on2+edge} {vdd}
++ {t_off2} {vdd} {t_off2+edge} 0 {t_on3} 0 {t_on3+edge} {vdd}
++ {t_off3} {vdd} {t_off3+edge} 0 {t_on4} 0 {t_on4+edge} {vdd}
++ {t_off4} {vdd} {t_off4+edge} 0 {t_on5} 0 {t_on5+edge} {vdd}
++ {t_pulse} {vdd} {t_pulse+edge} 0 {t_on6} 0 {t_on6+edge} {vdd})
+ren en_source en 1k
+
+* Run the clock while en is high and done low, except in the host's stop
+vclk_free clk_free 0 pulse(0 {vdd} {period/2} 10n 10n {period/2-10n} {period})
+vstop stop 0 pwl(0 0 {t_stop} 0 {t_stop+edge} 1 {t_on4} 1 {t_on4+edge} 0)
+bclk clk_source 0 v = v(clk_free) * (v(done) < {0.5*vdd} ? 1 : 0) * (v(en) > {0.5*vdd} ? 1 : 0) * (v(stop) < 0.5 ? 1 : 0)
+rclk clk_source clk 1k
+cclk clk 0 5f
+
+xdut vin vout iref vstep vthr run rep_on az intg strobe code5 code4 code3 code2 code1 code0 cmp vdd 0 rutlaf
+
+* Logic in the loop, or the last code held for the AC run
+.if (hold == 0)
+xlogic clk en cmp run rep_on az intg strobe done code5 code4 code3 code2 code1 code0 vdd 0 cal_sar
+.else
+vrun run 0 {vdd}
+vrep_on rep_on 0 0
+vaz az 0 {vdd}
+vintg intg 0 0
+vstrobe strobe 0 0
+vdone done 0 {vdd}
+vcode5 code5 0 {vdd*(floor(held_code/32)-2*floor(held_code/64))}
+vcode4 code4 0 {vdd*(floor(held_code/16)-2*floor(held_code/32))}
+vcode3 code3 0 {vdd*(floor(held_code/8)-2*floor(held_code/16))}
+vcode2 code2 0 {vdd*(floor(held_code/4)-2*floor(held_code/8))}
+vcode1 code1 0 {vdd*(floor(held_code/2)-2*floor(held_code/4))}
+vcode0 code0 0 {vdd*(held_code-2*floor(held_code/2))}
+.endif
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* Run every search of the timeline
+echo "restart: five en rises, a clock stop and an en pulse"
+tran 200n 11.4m 0 2u
+let vdd_level = v(vdd)
+wrdata restart_tran.txt v(clk) v(en) v(done) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) vdd_level
+let last = length(time) - 1
+let half = vdd_level[0] / 2
+let final_code = 32*(v(code5)[last] gt half) + 16*(v(code4)[last] gt half) + 8*(v(code3)[last] gt half)
+let final_code = final_code + 4*(v(code2)[last] gt half) + 2*(v(code1)[last] gt half) + (v(code0)[last] gt half)
+echo final code $&final_code
+
+* Hold the last code for the response
+alterparam hold=1
+alterparam held_code=$&final_code
+reset
+ac dec 100 1 100k
+let gain_db = db(v(vout) / v(vin))
+wrdata restart_ac.txt gain_db
+.endc
+
+.end
