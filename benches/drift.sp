@@ -1,0 +1,91 @@
+Rutlaf cutoff drift at a held code
+.include ../circuits/rutlaf.spice
+.include ../circuits/cal_sar.spice
+
+.param hold=0 held_code=32
+.param period={1/32768} ten=20u
+
+* Supply and references
+vsupply vdd 0 {vdd}
+iiref 0 iref dc 100n
+vstep_source step_source 0 50m
+rstep step_source vstep 1k
+vthr_source thr_source 0 400m
+rthr thr_source vthr 10k
+
+* Quiet input through the source resistance
+vsignal signal 0 dc 0.6 ac 1
+rsource signal vin 10k
+
+* ADC sampling capacitor in track
+cadc vout 0 2p
+
+* Enable and a clock that the host stops once done is seen
+ven_source en_source 0 pwl(0 0 {ten} 0 {ten+10n} {vdd})
+ren en_source en 1k
+vclk_free clk_free 0 pulse(0 {vdd} {period/2} 10n 10n {period/2-10n} {period})
+bclk clk_source 0 v = v(clk_free) * (v(done) < {0.5*vdd} ? 1 : 0)
+rclk clk_source clk 1k
+cclk clk 0 5f
+
+xdut vin vout iref vstep vthr run rep_on az intg strobe code5 code4 code3 code2 code1 code0 cmp vdd 0 rutlaf
+
+* Logic in the loop, or the code held for the AC runs
+.if (hold == 0)
+xlogic clk en cmp run rep_on az intg strobe done code5 code4 code3 code2 code1 code0 vdd 0 cal_sar
+.else
+vrun run 0 {vdd}
+vrep_on rep_on 0 0
+vaz az 0 {vdd}
+vintg intg 0 0
+vstrobe strobe 0 0
+vdone done 0 {vdd}
+vcode5 code5 0 {vdd*(floor(held_code/32)-2*floor(held_code/64))}
+vcode4 code4 0 {vdd*(floor(held_code/16)-2*floor(held_code/32))}
+vcode3 code3 0 {vdd*(floor(held_code/8)-2*floor(held_code/16))}
+vcode2 code2 0 {vdd*(floor(held_code/4)-2*floor(held_code/8))}
+vcode1 code1 0 {vdd*(floor(held_code/2)-2*floor(held_code/4))}
+vcode0 code0 0 {vdd*(held_code-2*floor(held_code/2))}
+.endif
+
+.control
+* Calibrate at the corner of the header
+tran 100n 2.5m 0 2u
+let last = length(time) - 1
+let half = v(vdd)[0] / 2
+if v(done)[last] lt half
+  echo "drift: calibration did not finish"
+  quit 1
+end
+let final_code = 32*(v(code5)[last] gt half) + 16*(v(code4)[last] gt half) + 8*(v(code3)[last] gt half)
+let final_code = final_code + 4*(v(code2)[last] gt half) + 2*(v(code1)[last] gt half) + (v(code0)[last] gt half)
+echo "drift_code = $&final_code"
+alterparam hold=1
+alterparam held_code=$&final_code
+
+* Hold the code and sweep the temperature, then the supply
+foreach case nominal cold hot low_supply high_supply
+  alterparam vdd=1.2
+  if $case eq low_supply
+    alterparam vdd=1.08
+  end
+  if $case eq high_supply
+    alterparam vdd=1.32
+  end
+  reset
+  option temp=27
+  if $case eq cold
+    option temp=0
+  end
+  if $case eq hot
+    option temp=70
+  end
+  ac dec 100 1 100k
+  meas ac reference find vdb(vout) at=1
+  let target = reference - 3
+  meas ac f3db when vdb(vout)=$&target fall=1
+  echo "drift_f3db_$case = $&f3db"
+end
+.endc
+
+.end
