@@ -4,7 +4,7 @@ PYTHON ?= python3
 CORNER ?= tt
 BUILD := build
 
-.PHONY: all rtl cal test cases blocks signoff clean
+.PHONY: all rtl cal test cases blocks crossings drift signoff clean
 
 all: rtl
 
@@ -31,6 +31,14 @@ cases:
 # Run every block bench at one corner
 blocks:
 	for bench in benches/blocks/*.sp; do benches/blocks/run $$(basename $$bench .sp) $(CORNER) || exit 1; done
+
+# Run each block's shortest testbench at the crossings, and record them in doc/crossings.rst
+crossings: rtl
+	$(PYTHON) scripts/crossings.py
+
+# Calibrate at tt, then hold the code across temperature and supply
+drift: rtl
+	benches/blocks/run benches/drift.sp tt
 
 # Run the whole sign-off
 signoff: rtl
