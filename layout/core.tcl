@@ -1,0 +1,338 @@
+# Rutlaf core layout
+
+# Device sizes, W and L in um, as in the OTA and core netlists
+array set size {
+    unit   {1 10}
+    top    {4 2}
+    pair   {6 2}
+    degen  {5 2}
+    load   {3 3}
+    mirror {0.3 10}
+    hold   {0.15 10}
+    rzero  {0.5 72}
+    cnode  {73.03 73.03}
+}
+
+# Routing pitch: wire width, track pitch, spine pitch
+set wire 0.3
+set pitch 0.7
+set spine_pitch 0.8
+
+drc off
+
+# Snap a coordinate to the 5 nm grid
+proc grid {value} {
+    return [expr {round($value * 200) / 200.0}]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [grid [expr {min($x1, $x2)}]] [grid [expr {min($y1, $y2)}]] \
+        [grid [expr {max($x1, $x2)}]] [grid [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+# Paint a square of one layer centred on a point
+proc square {layer x y half} {
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# Make a device cell once for each set of parameters
+proc device {generator args} {
+    global made
+    set key [list $generator {*}$args]
+    if {![info exists made($key)]} {
+        set made($key) [magic::gencell_makecell sg13g2::$generator {*}$args doports 1]
+    }
+    return $made($key)
+}
+
+proc mos {kind group nf} {
+    lassign $::size($group) w l
+    return [device sg13_lv_${kind}mos w $w l $l nf $nf guard 0 topc 1 botc 0 \
+        viagate 0 conn_gates [expr {$nf > 1}]]
+}
+
+# Read a cell's bounding box without placing it
+proc extent {cell} {
+    global editing
+    load $cell
+    select top cell
+    set found [box values]
+    load $editing
+    return $found
+}
+
+proc edit_cell {name} {
+    global editing
+    set editing $name
+    load $name
+}
+
+# Place a cell with its lower left corner at a point and name the instance
+proc put {cell name x y {orient 0}} {
+    box values [grid $x] [grid $y] [grid $x] [grid $y]
+    select cell [getcell $cell $orient]
+    identify $name
+    select clear
+}
+
+# Label a port on a metal at a point
+proc pin {name x y layer} {
+    box values [grid [expr {$x - 0.1}]] [grid [expr {$y - 0.1}]] [grid [expr {$x + 0.1}]] [grid [expr {$y + 0.1}]]
+    label $name c $layer
+    port make
+}
+
+proc inst_box {name} {
+    select cell $name
+    set found [box values]
+    select clear
+    return $found
+}
+
+# Find a label of a placed instance, or nothing
+proc label_at {name} {
+    box values 9999 9999 9999 9999
+    findlabel $name
+    lassign [box values] x y
+    if {$x > 9000} {return {}}
+    return [list $x $y]
+}
+
+# Paint a stack of vias from one metal up to another at a point
+proc stack {x y from to} {
+    set vias {{} via1 via2 via3 via4}
+    set metals {{} m1 m2 m3 m4 m5}
+    for {set level $from} {$level <= $to} {incr level} {
+        square [lindex $metals $level] $x $y 0.2
+    }
+    for {set level $from} {$level < $to} {incr level} {
+        square [lindex $vias $level] $x $y 0.15
+    }
+}
+
+# Paint a substrate or well tie over a rectangle
+proc tie {kind x1 y1 x2 y2} {
+    set diffusion [dict get {p psd n nsd} $kind]
+    set contact [dict get {p psc n nsc} $kind]
+    rect $diffusion $x1 $y1 $x2 $y2
+    rect m1 [expr {$x1 + 0.02}] [expr {$y1 + 0.02}] [expr {$x2 - 0.02}] [expr {$y2 - 0.02}]
+    rect $contact [expr {$x1 + 0.07}] [expr {$y1 + 0.07}] [expr {$x2 - 0.07}] [expr {$y2 - 0.07}]
+}
+
+# Route one channel: a vertical stub on the lower metal from each pin to its
+# net's track, and the tracks, recorded for painting once the spines are known
+proc channel {pins ybase lower} {
+    global wire pitch tracks
+    set order {}
+    foreach pin $pins {
+        set net [lindex $pin 0]
+        if {$net ni $order} {lappend order $net}
+    }
+    set via [dict get {m2 via2 m4 via4} $lower]
+    set top [expr {$ybase + 0.6 + $pitch * [llength $order]}]
+    foreach pin $pins {
+        lassign $pin net x y
+        if {$y eq "tie"} {set y [expr {$top + 0.96}]}
+        set track [expr {$ybase + 0.5 + $pitch * [lsearch $order $net]}]
+        set end [expr {$y < $track ? $track + 0.2 : $track - 0.2}]
+        set start [expr {$y < $track ? $y - 0.15 : $y}]
+        rect $lower [expr {$x - $wire / 2}] $start [expr {$x + $wire / 2}] $end
+        square $via $x $track 0.1
+        dict lappend spans $net $x
+    }
+    foreach net $order {
+        set track [expr {$ybase + 0.5 + $pitch * [lsearch $order $net]}]
+        set xs [dict get $spans $net]
+        lappend tracks [list $net $track [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+    }
+    return $top
+}
+
+# Paint the recorded tracks on the upper metal, and a spine on the metal
+# above it for each net that spans channels or leaves the cell
+proc spines {x0 ports ybottom upper} {
+    global wire spine_pitch tracks
+    set via [dict get {m3 via3 m5 via4} $upper]
+    set vertical [dict get {m3 m4 m5 m4} $upper]
+    foreach entry $tracks {
+        dict lappend count [lindex $entry 0] [lindex $entry 1]
+    }
+    set x $x0
+    set placed {}
+    foreach net [dict keys $count] {
+        if {$net in $ports || [llength [dict get $count $net]] > 1} {
+            dict set placed $net $x
+            set ys [dict get $count $net]
+            set low [expr {$net in $ports ? $ybottom : [tcl::mathfunc::min {*}$ys]}]
+            rect $vertical [expr {$x - $wire / 2}] [expr {$low - 0.15}] \
+                [expr {$x + $wire / 2}] [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
+            set x [expr {$x + $spine_pitch}]
+        }
+    }
+    foreach entry $tracks {
+        lassign $entry net y xmin xmax
+        if {[dict exists $placed $net]} {
+            set xmax [dict get $placed $net]
+            square $via $xmax $y 0.1
+        }
+        rect $upper [expr {$xmin - 0.2}] [expr {$y - $wire / 2}] [expr {$xmax + 0.2}] [expr {$y + $wire / 2}]
+    }
+    set tracks {}
+    return $placed
+}
+
+# OTA devices: kind, size, fingers, and the nets of drain, gate and source
+# A device of several fingers is a series chain, given by its two ends.
+# A device with one net on all three terminals is a dummy.
+array set part {
+    MND  {n mirror 2 xd nd vss}
+    MNO  {n mirror 2 xo nd vss}
+    MR1  {n unit 4 xr ib vss}
+    MTA  {n unit 4 xa ib vss}
+    MTB  {n unit 4 xb ib vss}
+    MR2  {n unit 4 xr ib vss}
+    MNDC {n top 1 nd ib xd}
+    MTCA {n top 1 sa ib xa}
+    MRC1 {n top 1 ib ib xr}
+    MRC2 {n top 1 ib ib xr}
+    MTCB {n top 1 sb ib xb}
+    MNOC {n top 1 out ib xo}
+    MIA  {n pair 1 da inp sa}
+    MDA  {n degen 1 sa inp sb}
+    MDB  {n degen 1 sb inm sa}
+    MIB  {n pair 1 db inm sb}
+    MPO  {p load 1 out da vdd}
+    MPA  {p load 1 da da vdd}
+    MPB  {p load 1 db db vdd}
+    MPM  {p load 1 nd db vdd}
+    DO   {n mirror 2 vss vss vss}
+    DU   {n unit 4 vss vss vss}
+    DT   {n top 1 vss vss vss}
+    DI   {n pair 1 vss vss vss}
+    DP   {p load 1 vdd vdd vdd}
+}
+
+# Rows from the bottom up, each mirror-symmetric about the cell's axis
+set rows {
+    {DO DO} {MND MNO}
+    {DU} {MR1} {MTA} {MTB} {MR2} {DU}
+    {DT MNDC MTCA MRC1 MRC2 MTCB MNOC DT}
+    {DI MIA MDA MDB MIB DI}
+    {DP MPO MPA MPB MPM DP}
+}
+
+# Find the pins of a placed device: its contacts and its gate
+proc pins_of {name type} {
+    lassign $::part($type) kind group nf drain gate source
+    lassign [inst_box $name] x1 y1 x2 y2
+    if {$nf == 1} {
+        lassign [label_at $name/D] xd yd
+        lassign [label_at $name/S] xs ys
+        lassign [label_at $name/G] xg yg
+    } else {
+        lassign [label_at $name/D0] xd yd
+        set xs [expr {$x1 + $x2 - $xd}]
+        set ys $yd
+        lassign [label_at $name/G] xg yg
+    }
+    square m1 $xg $yg 0.15
+    square via1 $xg $yg 0.1
+    set found [list [list $drain $xd $yd] [list $gate $xg $yg] [list $source $xs $ys]]
+
+    # Widen the metal of narrow and inner contacts to the minimum areas
+    for {set k 0} {$k <= $nf} {incr k} {
+        set x [expr {$xd + ($xs - $xd) * $k / $nf}]
+        rect m1 [expr {$x - 0.13}] [expr {$yd - 0.35}] [expr {$x + 0.13}] $yd
+        rect m2 [expr {$x - 0.15}] [expr {$yd - 0.35}] [expr {$x + 0.15}] [expr {$yd + 0.15}]
+        if {$drain eq $source && $k > 0 && $k < $nf} {
+            lappend found [list $drain $x $yd]
+        }
+    }
+    return $found
+}
+
+proc draw_ota {} {
+    global rows part
+    edit_cell ota
+    set gap 1.0
+    set widths {}
+    foreach row $rows {
+        set width [expr {-$gap}]
+        foreach type $row {
+            lassign $part($type) kind group nf
+            lassign [extent [mos $kind $group $nf]] x1 y1 x2 y2
+            set width [expr {$width + $x2 - $x1 + $gap}]
+        }
+        lappend widths $width
+    }
+    set half [expr {[tcl::mathfunc::max {*}$widths] / 2}]
+    set left [expr {-$half - 1.0}]
+    set y 1.5
+    set count 0
+    set ladder {}
+    set tie_vias {}
+    foreach row $rows width $widths {
+        set kind [lindex $part([lindex $row 0]) 0]
+        if {$kind eq "p"} {
+            set well_bottom [expr {$y + 0.5}]
+            set y [expr {$y + 2.0}]
+        }
+        set x [expr {-$width / 2}]
+        set top $y
+        set pins {}
+        set index 0
+        foreach type $row {
+            lassign $part($type) kind group nf
+            set cell [mos $kind $group $nf]
+            lassign [extent $cell] x1 y1 x2 y2
+            set name [expr {[string match D? $type] ? "${type}[incr count]" : $type}]
+            set flip [expr {2 * [incr index] > [llength $row] + 1 ? "h" : 0}]
+            put $cell $name $x $y $flip
+            lappend pins {*}[pins_of $name $type]
+            set x [expr {$x + $x2 - $x1 + $gap}]
+            set top [expr {max($top, $y + $y2 - $y1)}]
+        }
+        if {$kind eq "p"} {
+            set well_left [expr {-$width / 2 - 2.0}]
+            set well_right [expr {$width / 2 + 2.0}]
+            set stub [expr {$well_left + 0.8}]
+            lappend pins [list vdd $stub tie]
+        } else {
+            set stub [expr {$left + 0.5}]
+            lappend pins [list vss $stub tie]
+        }
+        set y [expr {[channel $pins [expr {$top + 0.3}] m2] + 0.2}]
+        lappend tie_vias $stub [expr {$y + 0.61}]
+        if {$kind eq "p"} {
+            tie n [expr {$well_left + 0.5}] $y [expr {$well_right - 0.5}] [expr {$y + 0.36}]
+            set y [expr {$y + 0.36 + 0.5}]
+            rect nwell $well_left $well_bottom $well_right $y
+        } else {
+            lappend ladder $y
+        }
+        set y [expr {$y + 1.0}]
+    }
+    set spine_x [expr {$half + 1.0}]
+    set placed [spines $spine_x {inp inm out ib vdd vss} -1.0 m3]
+    set right [expr {$spine_x + $::spine_pitch * [dict size $placed]}]
+    foreach port {inp inm out ib vdd vss} {
+        pin $port [dict get $placed $port] -1.0 m4
+    }
+
+    # Tie the substrate in a ring and a ladder of rungs between the rows
+    set outer [expr {$left - 1.0}]
+    foreach rung [list 0 {*}$ladder $y] {
+        tie p $outer $rung $right [expr {$rung + 0.36}]
+    }
+    tie p $outer 0 [expr {$outer + 0.36}] [expr {$y + 0.36}]
+    tie p [expr {$right - 0.36}] 0 $right [expr {$y + 0.36}]
+    foreach {x y_via} $tie_vias {
+        rect m1 [expr {$x - 0.15}] [expr {$y_via - 0.3}] [expr {$x + 0.15}] [expr {$y_via + 0.15}]
+        square via1 $x $y_via 0.1
+    }
+    puts "ota: [dict size $placed] spines, [expr {$right - $outer}] by [expr {$y + 1.36}] um"
+    return [list $outer $right [expr {$y + 0.36}] $placed]
+}
+
+#draw_ota
