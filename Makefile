@@ -1,12 +1,14 @@
 # Rutlaf build and checks
 
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+PDK_ROOT ?= /opt/pdk
 CORNER ?= tt
 BUILD := build
 
-.PHONY: all rtl cal test cases blocks signoff clean
+.PHONY: all rtl layout rules picture cal test cases blocks signoff clean
 
-all: rtl
+all: rtl layout
 
 # Compile the calibration logic for co-simulation
 rtl: $(BUILD)/rtl/cal_sar.vvp
@@ -14,6 +16,23 @@ rtl: $(BUILD)/rtl/cal_sar.vvp
 $(BUILD)/rtl/cal_sar.vvp: rtl/cal_sar_cosim.sv rtl/cal_sar.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -o $@ $^
+
+# Draw the core and add the EXTBlock that Magic leaves out
+layout: $(BUILD)/layout/core.gds
+
+$(BUILD)/layout/core.gds: layout/core.tcl scripts/extblock.py
+	mkdir -p $(dir $@)
+	cd $(dir $@) && magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc $(CURDIR)/layout/core.tcl < /dev/null > magic.log 2>&1 || (tail -20 magic.log; exit 1)
+	grep -q "^core: " $(dir $@)magic.log || (tail -20 $(dir $@)magic.log; exit 1)
+	$(KLAYOUT_PYTHON) scripts/extblock.py $@
+
+# Measure the latch-up tie distance and the wide-metal spacings on the core
+rules: $(BUILD)/layout/core.gds
+	$(KLAYOUT_PYTHON) scripts/layout_rules.py $<
+
+# Draw the picture of the core for the documents
+picture: $(BUILD)/layout/core.gds
+	$(KLAYOUT_PYTHON) scripts/layout_png.py $< doc/blocks/core_layout.png 900
 
 # Calibrate and print the response at one corner
 cal: rtl

@@ -46,10 +46,10 @@ proc device {generator args} {
     return $made($key)
 }
 
-proc mos {kind group nf} {
+proc mos {kind group nf {gate 100}} {
     lassign $::size($group) w l
     return [device sg13_lv_${kind}mos w $w l $l nf $nf guard 0 topc 1 botc 0 \
-        viagate 0 conn_gates [expr {$nf > 1}]]
+        viagate 0 conn_gates [expr {$nf > 1}] polycov $gate]
 }
 
 # Read a cell's bounding box without placing it
@@ -107,7 +107,7 @@ proc stack {x y from to} {
         square [lindex $metals $level] $x $y 0.2
     }
     for {set level $from} {$level < $to} {incr level} {
-        square [lindex $vias $level] $x $y 0.15
+        square [lindex $vias $level] $x $y 0.1
     }
 }
 
@@ -162,18 +162,19 @@ proc spines {x0 ports ybottom upper} {
     set placed {}
     foreach net [dict keys $count] {
         if {$net in $ports || [llength [dict get $count $net]] > 1} {
-            dict set placed $net $x
             set ys [dict get $count $net]
-            set low [expr {$net in $ports ? $ybottom : [tcl::mathfunc::min {*}$ys]}]
-            rect $vertical [expr {$x - $wire / 2}] [expr {$low - 0.15}] \
-                [expr {$x + $wire / 2}] [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
+            set low [tcl::mathfunc::min {*}$ys]
+            if {$net in $ports && $ybottom ne ""} {set low $ybottom}
+            dict set placed $net [list $x $low [tcl::mathfunc::max {*}$ys]]
+            rect $vertical [expr {$x - $wire / 2}] [expr {$low - 0.4}] \
+                [expr {$x + $wire / 2}] [expr {[tcl::mathfunc::max {*}$ys] + 0.4}]
             set x [expr {$x + $spine_pitch}]
         }
     }
     foreach entry $tracks {
         lassign $entry net y xmin xmax
         if {[dict exists $placed $net]} {
-            set xmax [dict get $placed $net]
+            set xmax [lindex [dict get $placed $net] 0]
             square $via $xmax $y 0.1
         }
         rect $upper [expr {$xmin - 0.2}] [expr {$y - $wire / 2}] [expr {$xmax + 0.2}] [expr {$y + $wire / 2}]
@@ -317,7 +318,7 @@ proc draw_ota {} {
     set placed [spines $spine_x {inp inm out ib vdd vss} -1.0 m3]
     set right [expr {$spine_x + $::spine_pitch * [dict size $placed]}]
     foreach port {inp inm out ib vdd vss} {
-        pin $port [dict get $placed $port] -1.0 m4
+        pin $port [lindex [dict get $placed $port] 0] -1.0 m4
     }
 
     # Tie the substrate in a ring and a ladder of rungs between the rows
@@ -335,4 +336,199 @@ proc draw_ota {} {
     return [list $outer $right [expr {$y + 0.36}] $placed]
 }
 
-#draw_ota
+
+# Place a cell centred on a point
+proc put_centre {cell name x y {orient 0}} {
+    lassign [extent $cell] x1 y1 x2 y2
+    put $cell $name [expr {$x - ($x2 - $x1) / 2}] [expr {$y - ($y2 - $y1) / 2}] $orient
+}
+
+# Draw a hold switch with its well and tie, and bring its pins out on Metal2
+# to a row of stacks towards the channel (up for a sign of 1, down for -1)
+proc hold {name x y sign nets} {
+    # Shorten the gate contact, whose metal would come too close to the
+    # narrow drain and source contacts
+    set cell [mos p hold 1 80]
+    put_centre $cell $name $x $y [expr {$sign > 0 ? 0 : 180}]
+    lassign [inst_box $name] x1 y1 x2 y2
+    set near [expr {$sign > 0 ? $y2 : $y1}]
+    set far [expr {$sign > 0 ? $y1 : $y2}]
+    set tie_y [expr {$far - $sign * 1.0}]
+    tie n [expr {$x1 + 0.2}] [expr {min($tie_y, $tie_y - $sign * 0.36)}] [expr {$x2 - 0.2}] [expr {max($tie_y, $tie_y - $sign * 0.36)}]
+    rect nwell [expr {$x1 - 0.6}] [expr {$tie_y - $sign * 0.7}] [expr {$x2 + 0.6}] [expr {$near + $sign * 0.6}]
+    set exit [expr {$near + $sign * 1.2}]
+    set found {}
+    foreach terminal {D G S} net $nets {
+        lassign [label_at $name/$terminal] px py
+        if {$terminal eq "G"} {
+            square m1 $px $py 0.15
+            square via1 $px $py 0.1
+        } else {
+            set reach [expr {$terminal eq "S" ? $tie_y - $sign * 0.2 : $py - $sign * 0.35}]
+            rect m1 [expr {$px - 0.13}] $reach [expr {$px + 0.13}] $py
+            rect m2 [expr {$px - 0.15}] [expr {$py - $sign * 0.35}] [expr {$px + 0.15}] [expr {$py + $sign * 0.15}]
+        }
+        rect m2 [expr {$px - 0.15}] [expr {$py - $sign * 0.15}] [expr {$px + 0.15}] $exit
+        stack $px $exit 2 4
+        lappend found [list $net $px $exit]
+    }
+    return $found
+}
+
+# Join a resistor's plate end to its capacitor's top plate on TopMetal1
+proc plate {x y cap_x cap_y} {
+    stack $x $y 2 5
+    square m5 $x $y 0.5
+    square m6 $x $y 1.0
+    square via5 $x $y 0.31
+    set side [expr {$cap_x > $x ? 1 : -1}]
+    if {abs($cap_x - $x) < 1} {
+        rect m6 [expr {$x - 1.0}] $y [expr {$x + 1.0}] $cap_y
+    } else {
+        set level [expr {$y + ($cap_y > $y ? 4.5 : -4.5)}]
+        rect m6 [expr {$x - 1.0}] $y [expr {$x + 1.0}] $level
+        rect m6 [expr {$x - $side * 1.0}] [expr {$level - 1.5}] [expr {$x + $side * 15}] [expr {$level + 1.5}]
+    }
+}
+
+# Core: the OTAs and their connections, one instance name and one set of
+# nets (inp inm out ib) each, in the upper row from left to right; each
+# lower OTA is the upper one turned about the centre
+set upper_row {
+    XT1 {vin v1 v1 ib_t1}
+    X12 {vcm v2 v1 ib_12}
+    X21 {v1 vcm v2 ib_21}
+    X23 {vcm v3 v2 ib_23}
+    X32 {v2 vcm v3 ib_32}
+}
+set lower_row {
+    XT5 {vcm v5 v5 ib_t5}
+    X54 {v4 vcm v5 ib_54}
+    X45 {vcm v5 v4 ib_45}
+    X43 {v3 vcm v4 ib_43}
+    X34 {vcm v4 v3 ib_34}
+}
+
+# Node capacitors and their resistors: centre of the capacitor, and the side
+# of the resistor (left -1, right 1, above 0)
+set node_pitch {45 80}
+set nodes {
+    1 {-1 1 -1}
+    2 {1 1 1}
+    3 {0 0 0}
+    4 {-1 -1 -1}
+    5 {1 -1 1}
+}
+
+proc draw_core {} {
+    global upper_row lower_row nodes node_pitch tracks
+    lassign [draw_ota] ota_left ota_right ota_top ota_pins
+    edit_cell core
+    lassign [extent ota] ox1 oy1 ox2 oy2
+    set width [expr {$ox2 - $ox1}]
+    set height [expr {$oy2 - $oy1}]
+    set gap 3.0
+    lassign $node_pitch cx cy
+    set cap [device cap_cmim w [lindex $::size(cnode) 0] l [lindex $::size(cnode) 1]]
+    set res [device rppd w [lindex $::size(rzero) 0] l [lindex $::size(rzero) 1] guard 0 bar 0]
+    lassign [extent $cap] cap_x1 cap_y1 cap_x2 cap_y2
+    set cap_half [expr {($cap_x2 - $cap_x1) / 2}]
+
+    # Place the capacitors and resistors, each lower one turned about the centre
+    foreach {node where} $nodes {
+        lassign $where column row side
+        set x [expr {$column * $cx}]
+        set y [expr {$row * $cy}]
+        set turn [expr {$row < 0 ? 180 : 0}]
+        put_centre $cap C$node $x $y $turn
+        set rx [expr {$side == 0 ? $x : $x + $side * ($cap_half + 3.0)}]
+        set ry [expr {$side == 0 ? $y + $cy : $y}]
+        put_centre $res R$node $rx $ry $turn
+        lassign [label_at R$node/R1] nx ny
+        lassign [label_at R$node/R2] px py
+        plate $px $py $x $y
+        stack $nx $ny 2 4
+        set node_pin($node) [list $nx $ny]
+    }
+
+    # Join the bottom plates to each other on Metal5
+    set joined [expr {$cx - $cap_half + 0.6}]
+    foreach sign {1 -1} {
+        rect m5 [expr {-$joined}] [expr {$sign * ($cy - 1.0)}] $joined [expr {$sign * ($cy + 1.0)}]
+        rect m5 [expr {$sign * 19}] [expr {$sign * ($cap_half - 1.0)}] [expr {$sign * 21}] [expr {$sign * ($cy - $cap_half + 1.0)}]
+    }
+
+    # Place the hold switches beside the resistors' node ends
+    set hold_y [expr {$cy + $cap_half + 4.0}]
+    set below(1) {}
+    set below(-1) {}
+    foreach {node shift} {1 10 2 -10 3 10 4 -10 5 10} {
+        lassign $node_pin($node) nx ny
+        set sign [expr {$ny > 0 ? 1 : -1}]
+        lappend below($sign) [list v$node $nx $ny]
+        lappend below($sign) {*}[hold XH$node [expr {$nx + $sign * $shift}] [expr {$sign * $hold_y}] $sign [list v$node en vdd]]
+    }
+    set channel_base [expr {$hold_y + 3.0}]
+
+    # Place the OTAs above the channel, the lower row turned about the centre
+    set nets {}
+    foreach {name ports} $upper_row {
+        lappend nets {*}$ports
+    }
+    set count [llength [lsort -unique [list {*}$nets vdd vss en {*}[lmap pin $below(1) {lindex $pin 0}]]]]
+    set base [expr {$channel_base + 0.6 + $::pitch * $count + 1.0}]
+    set row_width [expr {5 * $width + 4 * $gap}]
+    set above(1) {}
+    set above(-1) {}
+    set index 0
+    foreach {name nets} $upper_row {other other_nets} $lower_row {
+        set x [expr {-$row_width / 2 + $index * ($width + $gap)}]
+        put ota $name $x $base
+        put ota $other [expr {-$x - $width}] [expr {-$base - $height}] 180
+        foreach port {inp inm out ib vdd vss} net [list {*}$nets vdd vss] other_net [list {*}$other_nets vdd vss] {
+            set px [expr {$x + [lindex [dict get $ota_pins $port] 0] - $ox1}]
+            lappend above(1) [list $net $px [expr {$base + 0.15}]]
+            lappend above(-1) [list $other_net [expr {-$px}] [expr {-$base - 0.15}]]
+        }
+        incr index
+    }
+
+    # Refuse pins that face each other across a channel
+    foreach sign {1 -1} {
+        foreach pin $below($sign) {
+            foreach other $above($sign) {
+                if {abs([lindex $pin 1] - [lindex $other 1]) < 0.75} {
+                    error "pin $pin faces $other"
+                }
+            }
+        }
+    }
+
+    # Route the two channels and join them by spines at the right
+    channel [concat $below(1) $above(1)] $channel_base m4
+    channel [concat $below(-1) $above(-1)] [expr {-$base + 1.0}] m4
+    set ports {vin v5 vcm ib_t1 ib_12 ib_21 ib_23 ib_32 ib_34 ib_43 ib_45 ib_54 ib_t5 en vdd vss}
+    set spine_x [expr {$row_width / 2 + 5.0}]
+    set placed [spines $spine_x $ports "" m5]
+
+    # Tie the bottom plates to the ground spine
+    set ground [lindex [dict get $placed vss] 0]
+    foreach sign {1 -1} {
+        rect m5 $joined [expr {$sign * $cy - 1.0}] [expr {$ground + 0.2}] [expr {$sign * $cy + 1.0}]
+        square via4 $ground [expr {$sign * $cy}] 0.1
+    }
+
+    # Label the ports at the top of their spines
+    foreach port $ports {
+        lassign [dict get $placed $port] x low high
+        pin $port $x $high m4
+    }
+    select top cell
+    lassign [box values] x1 y1 x2 y2
+    puts "core: [expr {$x2 - $x1}] by [expr {$y2 - $y1}] um"
+}
+
+# Draw the core and write its GDS in the working folder
+draw_core
+gds write core
+quit -noprompt
