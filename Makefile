@@ -28,11 +28,11 @@ $(BUILD)/layout/core.gds: layout/core.tcl scripts/extblock.py
 
 # Measure the latch-up tie distance and the wide-metal spacings on the core
 rules: $(BUILD)/layout/core.gds
-	$(KLAYOUT_PYTHON) scripts/layout_rules.py $<
+	$(KLAYOUT_PYTHON) scripts/layout_rules.py $< --unused TopMetal2
 
 # Draw the picture of the core for the documents
 picture: $(BUILD)/layout/core.gds
-	$(KLAYOUT_PYTHON) scripts/layout_png.py $< doc/blocks/core_layout.png 900
+	$(KLAYOUT_PYTHON) scripts/layout_png.py $< doc/blocks/layout.png 900
 
 # Calibrate and print the response at one corner
 cal: rtl

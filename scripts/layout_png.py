@@ -19,6 +19,7 @@ def main():
     view.zoom_fit()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "false")
     view.save_image(target, width, width)
     print(f"layout_png: wrote {target}")
 
