@@ -121,7 +121,8 @@ proc tie {kind x1 y1 x2 y2} {
 }
 
 # Route one channel: a vertical stub on the lower metal from each pin to its
-# net's track, and the tracks, recorded for painting once the spines are known
+# net's track, and the tracks, recorded for painting once the spines are known.
+# A pin at the height "tie" is the tie strip just above the channel.
 proc channel {pins ybase lower} {
     global wire pitch tracks
     set order {}
@@ -256,6 +257,8 @@ proc pins_of {name type} {
 proc draw_ota {} {
     global rows part
     edit_cell ota
+
+    # Measure the rows, which are centred on the cell's axis
     set gap 1.0
     set widths {}
     foreach row $rows {
@@ -273,6 +276,8 @@ proc draw_ota {} {
     set count 0
     set ladder {}
     set tie_vias {}
+
+    # Place each row, its right half mirrored, and route its channel
     foreach row $rows width $widths {
         set kind [lindex $part([lindex $row 0]) 0]
         if {$kind eq "p"} {
@@ -294,6 +299,8 @@ proc draw_ota {} {
             set x [expr {$x + $x2 - $x1 + $gap}]
             set top [expr {max($top, $y + $y2 - $y1)}]
         }
+
+        # Bring the tie above the channel down to its track
         if {$kind eq "p"} {
             set well_left [expr {-$width / 2 - 2.0}]
             set well_right [expr {$width / 2 + 2.0}]
@@ -314,6 +321,8 @@ proc draw_ota {} {
         }
         set y [expr {$y + 1.0}]
     }
+
+    # Join the channels on spines, and run the ports down to the lower edge
     set spine_x [expr {$half + 1.0}]
     set placed [spines $spine_x {inp inm out ib vdd vss} -1.0 m3]
     set right [expr {$spine_x + $::spine_pitch * [dict size $placed]}]
@@ -328,14 +337,18 @@ proc draw_ota {} {
     }
     tie p $outer 0 [expr {$outer + 0.36}] [expr {$y + 0.36}]
     tie p [expr {$right - 0.36}] 0 $right [expr {$y + 0.36}]
+
+    # Put the ties' vias on tabs, after the ties: a tie's contact painted
+    # over a via replaces it on Metal1
     foreach {x y_via} $tie_vias {
         rect m1 [expr {$x - 0.15}] [expr {$y_via - 0.3}] [expr {$x + 0.15}] [expr {$y_via + 0.15}]
         square via1 $x $y_via 0.1
     }
-    puts "ota: [dict size $placed] spines, [expr {$right - $outer}] by [expr {$y + 1.36}] um"
-    return [list $outer $right [expr {$y + 0.36}] $placed]
+    select top cell
+    lassign [box values] x1 y1 x2 y2
+    puts "ota: [dict size $placed] spines, [expr {$x2 - $x1}] by [expr {$y2 - $y1}] um"
+    return $placed
 }
-
 
 # Place a cell centred on a point
 proc put_centre {cell name x y {orient 0}} {
@@ -421,8 +434,8 @@ set nodes {
 }
 
 proc draw_core {} {
-    global upper_row lower_row nodes node_pitch tracks
-    lassign [draw_ota] ota_left ota_right ota_top ota_pins
+    global upper_row lower_row nodes node_pitch
+    set ota_pins [draw_ota]
     edit_cell core
     lassign [extent ota] ox1 oy1 ox2 oy2
     set width [expr {$ox2 - $ox1}]
@@ -458,28 +471,32 @@ proc draw_core {} {
         rect m5 [expr {$sign * 19}] [expr {$sign * ($cap_half - 1.0)}] [expr {$sign * 21}] [expr {$sign * ($cy - $cap_half + 1.0)}]
     }
 
-    # Place the hold switches beside the resistors' node ends
+    # Place the hold switches beside the resistors' node ends, whose pins
+    # enter the channels from the inner side
     set hold_y [expr {$cy + $cap_half + 4.0}]
-    set below(1) {}
-    set below(-1) {}
+    set inner(1) {}
+    set inner(-1) {}
     foreach {node shift} {1 10 2 -10 3 10 4 -10 5 10} {
         lassign $node_pin($node) nx ny
         set sign [expr {$ny > 0 ? 1 : -1}]
-        lappend below($sign) [list v$node $nx $ny]
-        lappend below($sign) {*}[hold XH$node [expr {$nx + $sign * $shift}] [expr {$sign * $hold_y}] $sign [list v$node en vdd]]
+        lappend inner($sign) [list v$node $nx $ny]
+        lappend inner($sign) {*}[hold XH$node [expr {$nx + $sign * $shift}] [expr {$sign * $hold_y}] $sign [list v$node en vdd]]
     }
     set channel_base [expr {$hold_y + 3.0}]
 
     # Place the OTAs above the channel, the lower row turned about the centre
-    set nets {}
-    foreach {name ports} $upper_row {
-        lappend nets {*}$ports
+    set count 0
+    foreach sign {1 -1} row [list $upper_row $lower_row] {
+        set nets [list vdd vss {*}[lmap pin $inner($sign) {lindex $pin 0}]]
+        foreach {name ports} $row {
+            lappend nets {*}$ports
+        }
+        set count [expr {max($count, [llength [lsort -unique $nets]])}]
     }
-    set count [llength [lsort -unique [list {*}$nets vdd vss en {*}[lmap pin $below(1) {lindex $pin 0}]]]]
     set base [expr {$channel_base + 0.6 + $::pitch * $count + 1.0}]
     set row_width [expr {5 * $width + 4 * $gap}]
-    set above(1) {}
-    set above(-1) {}
+    set outer(1) {}
+    set outer(-1) {}
     set index 0
     foreach {name nets} $upper_row {other other_nets} $lower_row {
         set x [expr {-$row_width / 2 + $index * ($width + $gap)}]
@@ -487,16 +504,16 @@ proc draw_core {} {
         put ota $other [expr {-$x - $width}] [expr {-$base - $height}] 180
         foreach port {inp inm out ib vdd vss} net [list {*}$nets vdd vss] other_net [list {*}$other_nets vdd vss] {
             set px [expr {$x + [lindex [dict get $ota_pins $port] 0] - $ox1}]
-            lappend above(1) [list $net $px [expr {$base + 0.15}]]
-            lappend above(-1) [list $other_net [expr {-$px}] [expr {-$base - 0.15}]]
+            lappend outer(1) [list $net $px [expr {$base + 0.15}]]
+            lappend outer(-1) [list $other_net [expr {-$px}] [expr {-$base - 0.15}]]
         }
         incr index
     }
 
     # Refuse pins that face each other across a channel
     foreach sign {1 -1} {
-        foreach pin $below($sign) {
-            foreach other $above($sign) {
+        foreach pin $inner($sign) {
+            foreach other $outer($sign) {
                 if {abs([lindex $pin 1] - [lindex $other 1]) < 0.75} {
                     error "pin $pin faces $other"
                 }
@@ -505,8 +522,8 @@ proc draw_core {} {
     }
 
     # Route the two channels and join them by spines at the right
-    channel [concat $below(1) $above(1)] $channel_base m4
-    channel [concat $below(-1) $above(-1)] [expr {-$base + 1.0}] m4
+    channel [concat $inner(1) $outer(1)] $channel_base m4
+    channel [concat $inner(-1) $outer(-1)] [expr {-$base + 1.0}] m4
     set ports {vin v5 vcm ib_t1 ib_12 ib_21 ib_23 ib_32 ib_34 ib_43 ib_45 ib_54 ib_t5 en vdd vss}
     set spine_x [expr {$row_width / 2 + 5.0}]
     set placed [spines $spine_x $ports "" m5]

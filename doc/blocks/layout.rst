@@ -29,7 +29,7 @@ C3             none           on the centre; R3 and XH3 lie above it
 OTA cell
 --------
 
-The OTA cell is 58.9 um by 84.2 um. Its devices stand in rows, each mirror-symmetric about the cell's vertical axis, from the bottom up:
+The OTA cell is 58.9 um by 84.4 um. Its devices stand in rows, each mirror-symmetric about the cell's vertical axis, from the bottom up:
 
 ==================================  ==============================================
 Row                                 Devices
