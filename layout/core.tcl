@@ -151,32 +151,54 @@ proc channel {pins ybase lower} {
 }
 
 # Paint the recorded tracks on the upper metal, and a spine on the metal
-# above it for each net that spans channels or leaves the cell
-proc spines {x0 ports ybottom upper} {
+# above it for each net that spans channels or leaves the cell. Spines start
+# at x0 and go right, or with near set, each takes the free place nearest the
+# middle of its net's pins, which keeps the tracks short.
+proc spines {x0 ports ybottom upper {near 0}} {
     global wire spine_pitch tracks
     set via [dict get {m3 via3 m5 via4} $upper]
     set vertical [dict get {m3 m4 m5 m4} $upper]
     foreach entry $tracks {
-        dict lappend count [lindex $entry 0] [lindex $entry 1]
+        lassign $entry net y xmin xmax
+        dict lappend count $net $y
+        dict lappend span $net $xmin $xmax
     }
     set x $x0
     set placed {}
+    set taken {}
     foreach net [dict keys $count] {
-        if {$net in $ports || [llength [dict get $count $net]] > 1} {
-            set ys [dict get $count $net]
-            set low [tcl::mathfunc::min {*}$ys]
-            if {$net in $ports && $ybottom ne ""} {set low $ybottom}
-            dict set placed $net [list $x $low [tcl::mathfunc::max {*}$ys]]
-            rect $vertical [expr {$x - $wire / 2}] [expr {$low - 0.4}] \
-                [expr {$x + $wire / 2}] [expr {[tcl::mathfunc::max {*}$ys] + 0.4}]
-            set x [expr {$x + $spine_pitch}]
+        if {$net ni $ports && [llength [dict get $count $net]] < 2} {continue}
+        set ys [dict get $count $net]
+        set low [tcl::mathfunc::min {*}$ys]
+        if {$net in $ports && $ybottom ne ""} {set low $ybottom}
+        set high [tcl::mathfunc::max {*}$ys]
+        if {$near} {
+            set middle [expr {([tcl::mathfunc::min {*}[dict get $span $net]] + [tcl::mathfunc::max {*}[dict get $span $net]]) / 2}]
+            set slot [expr {round(($middle - $x0) / $spine_pitch)}]
+            for {set step 0} {1} {incr step} {
+                set try [expr {$slot + ($step % 2 ? ($step + 1) / 2 : -$step / 2)}]
+                set clash 0
+                if {[dict exists $taken $try]} {
+                    foreach {other other_low other_high} [dict get $taken $try] {
+                        if {$low < $other_high + 1.0 && $high > $other_low - 1.0} {set clash 1}
+                    }
+                }
+                if {!$clash} {break}
+            }
+            set x [expr {$x0 + $try * $spine_pitch}]
+            dict lappend taken $try $net $low $high
         }
+        dict set placed $net [list $x $low $high]
+        rect $vertical [expr {$x - $wire / 2}] [expr {$low - 0.4}] [expr {$x + $wire / 2}] [expr {$high + 0.4}]
+        set x [expr {$x + $spine_pitch}]
     }
     foreach entry $tracks {
         lassign $entry net y xmin xmax
         if {[dict exists $placed $net]} {
-            set xmax [lindex [dict get $placed $net] 0]
-            square $via $xmax $y 0.1
+            set spine [lindex [dict get $placed $net] 0]
+            square $via $spine $y 0.1
+            set xmin [expr {min($xmin, $spine)}]
+            set xmax [expr {max($xmax, $spine)}]
         }
         rect $upper [expr {$xmin - 0.2}] [expr {$y - $wire / 2}] [expr {$xmax + 0.2}] [expr {$y + $wire / 2}]
     }
@@ -323,9 +345,11 @@ proc draw_ota {} {
     }
 
     # Join the channels on spines, and run the ports down to the lower edge
-    set spine_x [expr {$half + 1.0}]
-    set placed [spines $spine_x {inp inm out ib vdd vss} -1.0 m3]
-    set right [expr {$spine_x + $::spine_pitch * [dict size $placed]}]
+    set placed [spines 0.0 {inp inm out ib vdd vss} -1.0 m3 1]
+    set right [expr {$half + 1.0}]
+    foreach {net where} $placed {
+        set right [expr {max($right, [lindex $where 0] + 1.0)}]
+    }
     foreach port {inp inm out ib vdd vss} {
         pin $port [lindex [dict get $placed $port] 0] -1.0 m4
     }
@@ -510,15 +534,22 @@ proc draw_core {} {
         incr index
     }
 
-    # Refuse pins that face each other across a channel
+    # Move an inner pin that faces an OTA pin aside on Metal3
     foreach sign {1 -1} {
+        set moved {}
         foreach pin $inner($sign) {
-            foreach other $outer($sign) {
-                if {abs([lindex $pin 1] - [lindex $other 1]) < 0.75} {
-                    error "pin $pin faces $other"
-                }
+            lassign $pin net x y
+            set shifted $x
+            while {[llength [lmap other $outer($sign) {expr {abs([lindex $other 1] - $shifted) < 0.75 ? 1 : [continue]}}]]} {
+                set shifted [expr {$shifted + 0.8}]
             }
+            if {$shifted != $x} {
+                rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$shifted + 0.2}] [expr {$y + 0.2}]
+                stack $shifted $y 3 4
+            }
+            lappend moved [list $net $shifted $y]
         }
+        set inner($sign) $moved
     }
 
     # Route the two channels and join them by spines at the right
