@@ -9,7 +9,7 @@ The core is drawn by ``layout/core.tcl``, a Magic script that places the kit's d
 Floorplan
 ---------
 
-The core is 324.6 um wide and 438.4 um tall (142,300 um2). Five OTAs form the upper row and five the lower row. Between them lies the capacitor array: C1 and C2 above, C3 on the centre and C4 and C5 below. Each capacitor is one 73.03 um square ``cap_cmim`` of 5333 um2 (8 pF), with its ``rppd`` of 0.5 um by 72 um beside it. The row through the centre is free on both sides of C3, so that the replica's cells can later be placed there in pairs about the same centre.
+The core is 260.6 um wide and 438.4 um tall (114,300 um2). Five OTAs form the upper row and five the lower row. Between them lies the capacitor array: C1 and C2 above, C3 on the centre and C4 and C5 below. Each capacitor is one 73.03 um square ``cap_cmim`` of 5333 um2 (8 pF), with its ``rppd`` of 0.5 um by 72 um beside it. The row through the centre is free on both sides of C3, so that the replica's cells can later be placed there in pairs about the same centre.
 
 Every pair below is point-symmetric about the centre of C3. The lower member is the upper one turned by 180 degrees about that point, so a linear gradient of any parameter moves both members alike and only shifts the cutoff, which calibration removes.
 
@@ -29,7 +29,7 @@ C3             none           on the centre; R3 and XH3 lie above it
 OTA cell
 --------
 
-The OTA cell is 58.9 um by 84.4 um. Its devices stand in rows, each mirror-symmetric about the cell's vertical axis, from the bottom up:
+The OTA cell is 46.1 um by 84.4 um. Its devices stand in rows, each mirror-symmetric about the cell's vertical axis, from the bottom up:
 
 ==================================  ==============================================
 Row                                 Devices
@@ -43,7 +43,7 @@ Loads in their n-well               dummy, MPO, MPA, MPB, MPM, dummy
 
 A dummy has its gate, drain and source on ``vss`` (``vdd`` in the n-well), so LVS drops it. A substrate tie surrounds the cell, and a rung of it runs between every two rows, so no N+ active lies more than 6.6 um from a tie. The loads sit in one n-well with an n-tap strip to ``vdd``.
 
-Every drain, source and gate is brought up on Metal2 to its net's track on Metal3 in the channel above its row. Nets that cross rows join on Metal4 spines at the right of the cell, and the six ports (``inp``, ``inm``, ``out``, ``ib``, ``vdd``, ``vss``) run down on their spines to the cell's lower edge. In the top cell the same scheme is used one level up: Metal4 stubs, Metal5 tracks in the channel between the capacitors and each OTA row, and Metal4 spines at the right that join the two channels. Each resistor's plate end reaches its capacitor's top plate on TopMetal1, and the bottom plates are joined on Metal5 and tied to the ``vss`` spine.
+Every drain, source and gate is brought up on Metal2 to its net's track on Metal3 in the channel above its row. Nets that cross rows join on a Metal4 spine, placed as near the middle of the net's pins as a free place allows, which keeps the tracks and the inner nodes short. The six ports (``inp``, ``inm``, ``out``, ``ib``, ``vdd``, ``vss``) run down on their spines to the cell's lower edge. In the top cell the same scheme is used one level up: Metal4 stubs, Metal5 tracks in the channel between the capacitors and each OTA row, and Metal4 spines at the right that join the two channels. Each resistor's plate end reaches its capacitor's top plate on TopMetal1, and the bottom plates are joined on Metal5 and tied to the ``vss`` spine.
 
 The device sizes are taken from the table ``size`` at the top of the script, so a change of W or L in the OTA's netlist needs one line there. Rows, channels and spines are placed from the generated cells' extents and label positions, so they follow a resize.
 
@@ -69,16 +69,27 @@ Check                               Result                                  Comm
 ==================================  ======================================  ===========================================================
 DRC, kit's KLayout deck             no violation                            ``signoff run signoff/core.toml --only drc,lvs,pex``
 LVS, Magic and netgen               355 devices and 16 ports match          same
-Extraction, capacitance only        3845 fF of wiring                       same
+Extraction, capacitance only        2765 fF of wiring                       same
 Latch-up tie distance (LU.b)        6.57 um at most (20 um allowed)         ``make rules``
 Wide-metal spacings                 no space under 0.66 um beside a wide    ``make rules``
                                     line on Metal1 to Metal5
-Cutoff after calibration at tt      9844 Hz (9500 Hz to 10500 Hz)           ``signoff sim signoff/core.toml cal --corner tt --samples 0``
 ==================================  ======================================  ===========================================================
 
 ``make rules`` runs ``scripts/layout_rules.py`` on the core. It takes its layer numbers from the kit's layer properties and measures LU.b (the greatest distance from N+ active outside an n-well to a contacted substrate tie) and the wide-metal spacings of the specification: 0.22 um beside Metal1 wider than 0.3 um, 0.24 um beside Metal2 to Metal5 wider than 0.39 um, both over a parallel run above 1 um, 0.6 um where width and run pass 10 um, and 5 um beside TopMetal2 wider than 5 um over a run above 50 um. It exits with 1 on a violation and with 2 when a file or a layer is missing. The core has no TopMetal2, which ``make rules`` declares with ``--unused TopMetal2``. ``make test`` runs its tests on small layouts built from ``tests/cases/layout_*.json``.
 
-The extracted wiring adds 116 fF to 236 fF to the nodes ``v1`` to ``v5`` (``v3`` is the largest, because it runs down the spine from the upper channel to the lower one) and 44 fF to each OTA's ``nd``. The replica keeps the estimated loads, so the core's cutoff after calibration is 1.9% lower at tt than on the schematic (10030 Hz), and its ripple is 0.31 dB against 0.10 dB.
+The calibrated cutoff is the row f3db of ``signoff/core.toml``, measured by the cal testbench on the whole circuit with the core extracted and every other block as a schematic. You run one corner with ``signoff sim signoff/core.toml cal --corner CORNER --samples 0``, and the schematic of the core for comparison with ``--schematic`` added.
+
+==========  ================  ===========  =========  ==================  =========
+Corner      Core              f3db (Hz)    Ripple     Attenuation at      f3db at
+                                           (dB)       30 kHz (dB)         code 32 (Hz)
+==========  ================  ===========  =========  ==================  =========
+tt          extracted         9833         0.21       62.4                9982
+ss_cold     extracted         9919         0.30       61.7                10066
+ff_hot      extracted         9769         0.35       63.0                9906
+tt          schematic         9954         0.30       61.5                10101
+==========  ================  ===========  =========  ==================  =========
+
+The row requires 9500 Hz to 10500 Hz. The extracted wiring adds 91 fF to 188 fF to the nodes ``v1`` to ``v5`` (``v3`` is the largest, because it runs down the spine from the upper channel to the lower one), 30 fF to each OTA's ``nd`` and 7 fF to 10 fF to its other inner nodes. The replica keeps the estimated loads, so the calibrated cutoff of the extracted core is 1.2% lower at tt than that of its schematic.
 
 ``make picture`` draws ``doc/blocks/layout.png`` from the GDS with ``scripts/layout_png.py``.
 
