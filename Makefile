@@ -46,6 +46,7 @@ test:
 # Regenerate the measurement test cases
 cases:
 	$(PYTHON) tests/cases/make_cases.py
+	$(PYTHON) tests/cases/make_layout_cases.py
 
 # Run every block bench at one corner
 blocks:
