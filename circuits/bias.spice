@@ -1,7 +1,7 @@
 * Rutlaf bias and tuning DAC
 
 .subckt bias iref en enb d5 d4 d3 d2 d1 d0 d5b d4b d3b d2b d1b d0b rep_on rep_onb
-+ ib_t1 ib_12 ib_21 ib_23 ib_32 ib_34 ib_43 ib_45 ib_54 ib_t5 ib_rep ib_vcm vdd vss
++ ib_t1 ib_12 ib_21 ib_23 ib_32 ib_34 ib_43 ib_45 ib_54 ib_t5 ib_rep ib_vcm ib_buf vdd vss
 
 * Mirror the reference at a quarter
 * Every NMOS mirror is cascoded, because the kit's long NMOS still gains about 20% of current from 0.2 V to 0.8 V of drain voltage in weak inversion.
@@ -13,6 +13,11 @@ XN2 vcm_low ref vss vss sg13_lv_nmos w=1u l=40u ng=1 as=0.34p ad=0.34p ps=2.68u 
 XN2C sink_vcm iref vcm_low vss sg13_lv_nmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ one finger of XN0C
 XS1 sink_dac enb pref vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ PMOS, since an NMOS with its gate at vss leaks nanoamperes at ff_hot
 XS2 sink_vcm enb ib_vcm vdd sg13_lv_pmos w=0.15u l=4u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ narrow and long, leaks under 8 pA when off at ff_hot
+
+* Sink the buffer bias, fixed like ib_vcm
+XN3 buf_low ref vss vss sg13_lv_nmos w=1u l=40u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ one finger of XN0
+XN3C sink_buf iref buf_low vss sg13_lv_nmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ one finger of XN0C
+XS3 sink_buf enb ib_buf vdd sg13_lv_pmos w=0.15u l=4u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as XS2
 
 * Set the DAC unit, 67 units of 0.373 nA
 XP0 pref pref vdd vdd sg13_lv_pmos w=33.5u l=28u ng=67 as=6.44p ad=6.44p ps=59.76u pd=59.76u $ 67 DAC units, so code 32 gives 25 nA
@@ -95,6 +100,7 @@ XCW_pref pref vss cparasitic c=20f
 XCW_sum sum vss cparasitic c=10f
 XCW_tail tail vss cparasitic c=50f
 XCW_vcm ib_vcm vss cparasitic c=5f
+XCW_buf ib_buf vss cparasitic c=5f
 XCW_t1 ib_t1 vss cparasitic c=5f
 XCW_12 ib_12 vss cparasitic c=5f
 XCW_21 ib_21 vss cparasitic c=5f

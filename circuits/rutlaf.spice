@@ -3,6 +3,7 @@
 .include core.spice
 .include bias.spice
 .include vcm_ref.spice
+.include buffer.spice
 .include replica.spice
 .include comparator.spice
 .include sg13g2_stdcell.spice
@@ -41,9 +42,10 @@ xcmp_buf cmp decision vdd vss sg13g2_buf_1
 
 * Analog blocks
 xbias iref en enb d5 d4 d3 d2 d1 d0 d5b d4b d3b d2b d1b d0b rep_en rep_enb
-+ ib_t1 ib_12 ib_21 ib_23 ib_32 ib_34 ib_43 ib_45 ib_54 ib_t5 ib_rep ib_vcm vdd vss bias
++ ib_t1 ib_12 ib_21 ib_23 ib_32 ib_34 ib_43 ib_45 ib_54 ib_t5 ib_rep ib_vcm ib_buf vdd vss bias
 xvcm vthr vcm tap tap ib_vcm vdd vss vcm_ref
-xcore vin vout vcm ib_t1 ib_12 ib_21 ib_23 ib_32 ib_34 ib_43 ib_45 ib_54 ib_t5 en vdd vss core
+xcore vin v5 vcm ib_t1 ib_12 ib_21 ib_23 ib_32 ib_34 ib_43 ib_45 ib_54 ib_t5 en vdd vss core
+xbuffer v5 vout vout ib_buf en vdd vss buffer
 xreplica ramp vcm vthr vstep ib_rep az_a azb intg_a intgb rep_en vdd vss replica
 xcomparator vthr ramp strobe_a decision vdd vss comparator
 
@@ -86,4 +88,6 @@ xw_ib_54 ib_54 vss cparasitic c=20f
 xw_ib_t5 ib_t5 vss cparasitic c=20f
 xw_ib_rep ib_rep vss cparasitic c=20f
 xw_ib_vcm ib_vcm vss cparasitic c=20f
+xw_ib_buf ib_buf vss cparasitic c=20f
+xw_v5 v5 vss cparasitic c=10f
 .ends rutlaf

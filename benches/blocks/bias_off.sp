@@ -42,9 +42,9 @@ rd1b d1bs d1b 1k
 rd0b d0bs d0b 1k
 
 xdut iref en enb d5 d4 d3 d2 d1 d0 d5b d4b d3b d2b d1b d0b rep_on rep_onb
-+ ib_t1 ib_12 ib_21 ib_23 ib_32 ib_34 ib_43 ib_45 ib_54 ib_t5 ib_rep ib_vcm vdd 0 bias
++ ib_t1 ib_12 ib_21 ib_23 ib_32 ib_34 ib_43 ib_45 ib_54 ib_t5 ib_rep ib_vcm ib_buf vdd 0 bias
 
-* Load each output with a stand-in OTA diode, and ib_vcm with a PMOS diode on its own supply
+* Load each output with a stand-in OTA diode, and ib_vcm and ib_buf with PMOS diodes on their own supplies
 .subckt diode_load ib vss
 vsense ib drain 0
 xn drain drain vss vss sg13_lv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -62,12 +62,14 @@ xl_t5 ib_t5 0 diode_load
 xl_rep ib_rep 0 diode_load
 vsupply_vcm vdd_vcm 0 {vdd}
 xl_vcm ib_vcm ib_vcm vdd_vcm vdd_vcm sg13_lv_pmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+vsupply_buf vdd_buf 0 {vdd}
+xl_buf ib_buf ib_buf vdd_buf vdd_buf sg13_lv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 .control
 * Disable everything, with rep_on left high
 echo "bias_off: en low"
 op
-let leak = vector(12)
+let leak = vector(13)
 let leak[0] = i(v.xl_t1.vsense)
 let leak[1] = i(v.xl_12.vsense)
 let leak[2] = i(v.xl_21.vsense)
@@ -80,6 +82,7 @@ let leak[8] = i(v.xl_54.vsense)
 let leak[9] = i(v.xl_t5.vsense)
 let leak[10] = i(v.xl_rep.vsense)
 let leak[11] = -i(vsupply_vcm)
+let leak[12] = -i(vsupply_buf)
 let worst = 1e12 * vecmax(abs(leak))
 let supply = -1e9 * i(vsupply)
 echo "bias_off_max_pa = $&worst"

@@ -43,7 +43,7 @@ rd1b d1bs d1b 1k
 rd0b d0bs d0b 1k
 
 xdut iref en enb d5 d4 d3 d2 d1 d0 d5b d4b d3b d2b d1b d0b rep_on rep_onb
-+ ib_t1 ib_12 ib_21 ib_23 ib_32 ib_34 ib_43 ib_45 ib_54 ib_t5 ib_rep ib_vcm vdd 0 bias
++ ib_t1 ib_12 ib_21 ib_23 ib_32 ib_34 ib_43 ib_45 ib_54 ib_t5 ib_rep ib_vcm ib_buf vdd 0 bias
 
 * Load every output with its own OTA, inputs and output held at 0.6 V
 vcommon common 0 0.6
@@ -71,6 +71,8 @@ vs_rep ib_rep pin_rep 0
 xo_rep common common common pin_rep vdd 0 ota
 vsupply_vcm vdd_vcm 0 {vdd}
 xl_vcm ib_vcm ib_vcm vdd_vcm vdd_vcm sg13_lv_pmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+vsupply_buf vdd_buf 0 {vdd}
+xl_buf ib_buf ib_buf vdd_buf vdd_buf sg13_lv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 .control
 echo "bias_ota: every output into an OTA tail pin"

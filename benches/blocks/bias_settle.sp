@@ -43,9 +43,9 @@ rd0 d0s d0 1k
 rd0b d0bs d0b 1k
 
 xdut iref en enb d5 d4 d3 d2 d1 d0 d5b d4b d3b d2b d1b d0b rep_on rep_onb
-+ ib_t1 ib_12 ib_21 ib_23 ib_32 ib_34 ib_43 ib_45 ib_54 ib_t5 ib_rep ib_vcm vdd 0 bias
++ ib_t1 ib_12 ib_21 ib_23 ib_32 ib_34 ib_43 ib_45 ib_54 ib_t5 ib_rep ib_vcm ib_buf vdd 0 bias
 
-* Load each output with a stand-in OTA diode, and ib_vcm with a PMOS diode on its own supply
+* Load each output with a stand-in OTA diode, and ib_vcm and ib_buf with PMOS diodes on their own supplies
 .subckt diode_load ib vss
 vsense ib drain 0
 xn drain drain vss vss sg13_lv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -63,6 +63,8 @@ xl_t5 ib_t5 0 diode_load
 xl_rep ib_rep 0 diode_load
 vsupply_vcm vdd_vcm 0 {vdd}
 xl_vcm ib_vcm ib_vcm vdd_vcm vdd_vcm sg13_lv_pmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+vsupply_buf vdd_buf 0 {vdd}
+xl_buf ib_buf ib_buf vdd_buf vdd_buf sg13_lv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * Use Gear integration, since trapezoidal steps ring in the sensed load currents
 .option method=gear reltol=1e-4

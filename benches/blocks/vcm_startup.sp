@@ -39,7 +39,7 @@ rd1 0 d1 1k
 rd0 0 d0 1k
 
 xdut iref en enb d5 d4 d3 d2 d1 d0 d5b d4b d3b d2b d1b d0b rep_on rep_onb
-+ ib_t1 ib_12 ib_21 ib_23 ib_32 ib_34 ib_43 ib_45 ib_54 ib_t5 ib_rep ib_vcm vdd 0 bias
++ ib_t1 ib_12 ib_21 ib_23 ib_32 ib_34 ib_43 ib_45 ib_54 ib_t5 ib_rep ib_vcm ib_buf vdd 0 bias
 
 xvcm vthr vcm tap tap ib_vcm vdd 0 vcm_ref
 
@@ -76,6 +76,10 @@ xl_43 ib_43 0 diode_load
 xl_45 ib_45 0 diode_load
 xl_54 ib_54 0 diode_load
 xl_t5 ib_t5 0 diode_load
+
+* Load ib_buf with a stand-in for the buffer's bias diode
+vsupply_buf vdd_buf 0 {vdd}
+xl_buf ib_buf ib_buf vdd_buf vdd_buf sg13_lv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * Start the replica discharged and its hold latch cleared, as at power-up
 * A discharged gp takes the most charge from vcm when az rises. The replica's other nodes are

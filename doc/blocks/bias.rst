@@ -1,12 +1,12 @@
 Bias and tuning DAC
 ===================
 
-The bias block turns the external 100 nA reference into the tail current of every filter OTA and of the replica, scaled by the 6-bit tuning code, and into a fixed 25 nA sink that biases vcm_ref. It is a chain of mirrors with no feedback, so it has no stability or start-up hazard of its own.
+The bias block turns the external 100 nA reference into the tail current of every filter OTA and of the replica, scaled by the 6-bit tuning code, and into two fixed 25 nA sinks that bias vcm_ref and the output buffer. It is a chain of mirrors with no feedback, so it has no stability or start-up hazard of its own.
 
 Design
 ------
 
-The reference current enters a cascoded NMOS diode (XN0C over XN0) of four 25 nA fingers. Two single-finger copies take 25 nA each. One feeds XP0, the DAC unit diode of 67 PMOS units of 0.373 nA. The other sinks the vcm_ref bias from ib_vcm.
+The reference current enters a cascoded NMOS diode (XN0C over XN0) of four 25 nA fingers. Three single-finger copies take 25 nA each. One feeds XP0, the DAC unit diode of 67 PMOS units of 0.373 nA. The second sinks the vcm_ref bias from ib_vcm, and the third the buffer bias from ib_buf. The diode keeps its four fingers whatever the number of copies, so each copy stays at a quarter of iref.
 
 The DAC adds a fixed part of 35 units (XF) and binary bits of 1 to 32 units (XB0 to XB5) into the sum node. A cleared bit is steered to vss instead of being switched off, so the unit line does not move when the code changes. The sum flows into a cascoded NMOS diode (XNDC over XND) and is mirrored eight times into XPT, a diode of 64 bank units of 4u/18u. Every output is a group of the same bank units. The unit current is therefore
 
@@ -31,9 +31,9 @@ Each output passes two PMOS switches in series. The first (XE) opens when en is 
    * - ib_32, ib_34
      - 7
      - 21.9 nA
-   * - ib_vcm
-     - none, an NMOS sink copied from iref
-     - 25 nA, fixed
+   * - ib_vcm, ib_buf
+     - none, NMOS sinks copied from iref
+     - 25 nA each, fixed
 
 Ports
 -----
@@ -62,6 +62,9 @@ Ports
    * - ib_vcm
      - out
      - Sinks 25 nA from vcm_ref's bias diode, independent of the code. The pin sits at 0.69 to 1.07 V.
+   * - ib_buf
+     - out
+     - Sinks 25 nA from the buffer's bias diode, independent of the code. The pin sits at 0.72 to 1.11 V.
    * - vdd, vss
      - supply
      - 1.08 to 1.32 V.
@@ -71,7 +74,7 @@ Operation
 
 With en high, the outputs follow the code applied to d5 to d0. After a code change the replica current settles to 0.1 LSB within 45 us of a 16-code step and within 15 us of a one-LSB carry at tt, ss_cold and ff_hot. The calibration logic applies a trial code one and a half periods before it lowers az and two periods (61 us) before it starts the integration, so the replica current has settled when the ramp begins.
 
-When en is low, XPU0 and XPU1 pull the unit and tail lines to vdd, XS1 opens the DAC reference branch, XS2 opens the vcm_ref sink and every XE switch opens. No output then carries more than 7.3 pA, even at ff_hot. The reference diode still draws iref from the external source. After en rises, the replica current reaches 0.1 LSB of its final value within 156 us (ss_cold), well before the first integration.
+When en is low, XPU0 and XPU1 pull the unit and tail lines to vdd, XS1 opens the DAC reference branch, XS2 and XS3 open the vcm_ref and buffer sinks, and every XE switch opens. No output then carries more than 7.3 pA, even at ff_hot. The reference diode still draws iref from the external source. After en rises, the replica current reaches 0.1 LSB of its final value within 156 us (ss_cold), well before the first integration.
 
 When rep_on is low and en is high, only ib_rep stops. It then leaks 20 pA at ff_hot through XR_rep.
 
@@ -142,7 +145,7 @@ Every figure below comes from the schematic, with estimated wire loads and junct
      - 0.014, 0.002, 0.093%
      - tt, ss_cold, ff_hot
      - ``benches/blocks/run bias_compliance CORNER``
-   * - Largest output leakage with en low, ib_vcm included (bias_off_max_pa)
+   * - Largest output leakage with en low, ib_vcm and ib_buf included (bias_off_max_pa)
      - 0.11, 0.006, 7.3 pA
      - tt, ss_cold, ff_hot
      - ``benches/blocks/run bias_off CORNER``
@@ -158,8 +161,8 @@ Every figure below comes from the schematic, with estimated wire loads and junct
      - 0.316, 0.283, 0.354 uW
      - tt, ss_cold, ff_hot
      - ``benches/blocks/run bias_groups CORNER``
-   * - ib_vcm sink current (bias_vcm_na)
-     - 25.05, 25.02, 25.14 nA
+   * - ib_vcm and ib_buf sink currents (bias_vcm_na, bias_buf_na)
+     - 25.05, 25.02, 25.13 nA and 25.06, 25.02, 25.15 nA
      - tt, ss_cold, ff_hot
      - ``benches/blocks/run bias_groups CORNER``
    * - Replica current to 0.1 LSB after en rises (bias_settle_startup_lsb_us)
@@ -179,7 +182,7 @@ Every figure below comes from the schematic, with estimated wire loads and junct
      - tt, ss_cold, ff_hot
      - ``benches/blocks/run bias_ota CORNER``
 
-The overhead excludes the reference current itself, which the external source supplies, and the 25 nA of ib_vcm, which is counted in vcm_ref's power. A reference source fed from vdd would add 0.12 uW at tt.
+The overhead excludes the reference current itself, which the external source supplies, and the 25 nA of ib_vcm and of ib_buf, which are counted in the power of vcm_ref and the buffer. A reference source fed from vdd would add 0.12 uW at tt.
 
 Not run
 -------
