@@ -11,6 +11,12 @@ import numpy
 CLOCK_LEVEL = 0.5        # share of vdd at which logic edges are taken
 POWER_WINDOW = 200e-6    # least window for the supply power after done
 SETTLE = 500e-6          # filter settling after done before a tone is read
+SAMPLE_DELAY = 1e-6      # read a held sample this long after its track window closes
+SAMPLER_SETTLE = 600e-6  # tone settling before the first sample is read
+SAMPLER_WINDOW = 1e-3    # span of the samples that are fitted
+SAMPLER_TONES = (1000.0, 8000.0)
+MIN_SAMPLES = 16
+MIN_TONE = 1e-6          # a fitted tone below this many volts is taken as absent
 
 trapezoid = getattr(numpy, "trapezoid", None) or numpy.trapz
 
@@ -134,6 +140,51 @@ def thd_db(t, v, frequency, start, periods=4, highest=5):
     return 20 * math.log10(math.sqrt(sum(a * a for a in amplitudes[1:])) / amplitudes[0])
 
 
+# Sampled tones
+
+def sample_instants(t, track, vdd, start, stop):
+    """Times at which the track gate falls through half the supply, closing a window, within [start, stop)."""
+    closes = crossings(t, track, CLOCK_LEVEL * vdd, rising=False)
+    closes = closes[(closes >= start) & (closes < stop)]
+    if len(closes) < MIN_SAMPLES:
+        raise MeasureError(f"{len(closes)} track windows close from {start:g} s to {stop:g} s, fewer than {MIN_SAMPLES}")
+    return closes
+
+
+def sampled_amplitudes(times, values, frequencies):
+    """Amplitudes of tones at known frequencies in samples taken at the given times, fitted together by least squares."""
+    times, values = numpy.asarray(times, float), numpy.asarray(values, float)
+    if len(times) != len(values) or len(times) < MIN_SAMPLES:
+        raise MeasureError(f"{len(values)} samples are too few for a tone")
+    basis = [numpy.ones_like(times)]
+    for frequency in frequencies:
+        phase = 2 * math.pi * frequency * times
+        basis += [numpy.cos(phase), numpy.sin(phase)]
+    basis = numpy.array(basis).T
+    if numpy.linalg.matrix_rank(basis) < basis.shape[1]:
+        raise MeasureError("the samples cannot resolve the tones apart")
+    weights, *_ = numpy.linalg.lstsq(basis, values, rcond=None)
+    amplitudes = [math.hypot(weights[2 * k + 1], weights[2 * k + 2]) for k in range(len(frequencies))]
+    for frequency, amplitude in zip(frequencies, amplitudes):
+        if not amplitude > MIN_TONE:
+            raise MeasureError(f"no tone at {frequency:g} Hz in the samples")
+    return amplitudes
+
+
+def tone_gains(table, output, delay, frequencies=SAMPLER_TONES):
+    """Gains from vin to an output at each tone, with the output read a delay after each track window closes
+    and vin as the window closes."""
+    t = column(table, "time")
+    vdd = float(column(table, "vdd_level")[0])
+    closes = sample_instants(t, column(table, "track"), vdd, SAMPLER_SETTLE, SAMPLER_SETTLE + SAMPLER_WINDOW)
+    if closes[-1] + delay > t[-1]:
+        raise MeasureError("the record ends before the last sample is read")
+    t, out, vin = _series(t, column(table, output), column(table, "vin"))
+    out_amplitudes = sampled_amplitudes(closes, numpy.interp(closes + delay, t, out), frequencies)
+    in_amplitudes = sampled_amplitudes(closes, numpy.interp(closes, t, vin), frequencies)
+    return [a / b for a, b in zip(out_amplitudes, in_amplitudes)]
+
+
 # Frequency responses
 
 def _at(frequency, gain, point):
@@ -235,7 +286,21 @@ def noise_figures(folder):
     return {"noise_uv": integrated_noise(column(table, "frequency"), column(table, "onoise_spectrum")) * 1e6}
 
 
-BENCHES = {"cal": cal_figures, "thd": thd_figures, "noise": noise_figures}
+def sampler_figures(folder):
+    calibration = read_table(folder / "sampler_cal.txt")
+    vdd = float(column(calibration, "vdd_level")[0])
+    t = column(calibration, "time")
+    first_rise(t, column(calibration, "done"), CLOCK_LEVEL * vdd, after=first_rise(t, column(calibration, "en"), CLOCK_LEVEL * vdd))
+
+    sampled_low, sampled_high = tone_gains(read_table(folder / "sampler_switched.txt"), "hold", SAMPLE_DELAY)
+    fixed_low, fixed_high = tone_gains(read_table(folder / "sampler_fixed.txt"), "vout", 0.0)
+    sampled_db = 20 * math.log10(sampled_high / sampled_low)
+    fixed_db = 20 * math.log10(fixed_high / fixed_low)
+    return {"sampled_gain_1k_db": 20 * math.log10(sampled_low), "fixed_gain_1k_db": 20 * math.log10(fixed_low),
+            "sampled_8k_over_1k_db": sampled_db, "fixed_8k_over_1k_db": fixed_db, "droop_db": sampled_db - fixed_db}
+
+
+BENCHES = {"cal": cal_figures, "thd": thd_figures, "noise": noise_figures, "sampler": sampler_figures}
 
 
 def main(argv):

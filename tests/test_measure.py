@@ -2,6 +2,7 @@
 
 import math
 import pathlib
+import shutil
 import sys
 import tempfile
 import unittest
@@ -10,6 +11,7 @@ HERE = pathlib.Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent / "scripts"))
 
 import measure  # noqa: E402
+import numpy  # noqa: E402
 
 CASES = HERE / "cases"
 
@@ -154,6 +156,83 @@ class PowerTest(unittest.TestCase):
         table = load("tran_power.txt")
         with self.assertRaises(measure.MeasureError):
             measure.mean_power(table["time"], table["supply_current"], 1.2, 1.1e-3, 1.25e-3)
+
+
+class SamplerTest(unittest.TestCase):
+
+    def copy(self, case):
+        folder = pathlib.Path(tempfile.mkdtemp(prefix="rutlaf-sampler-"))
+        for path in (CASES / case).iterdir():
+            shutil.copy(path, folder)
+        return folder
+
+    def test_sampled_loss(self):
+        figures = measure.sampler_figures(CASES / "sampler_loss")
+        self.assertAlmostEqual(figures["droop_db"], -1.3, delta=0.005)
+        self.assertAlmostEqual(figures["sampled_8k_over_1k_db"], -1.25, delta=0.005)
+        self.assertAlmostEqual(figures["fixed_8k_over_1k_db"], 0.05, delta=0.005)
+        self.assertAlmostEqual(figures["sampled_gain_1k_db"], 20 * math.log10(0.5), delta=0.005)
+
+    def test_sampled_gain(self):
+        figures = measure.sampler_figures(CASES / "sampler_gain")
+        self.assertAlmostEqual(figures["droop_db"], 0.4, delta=0.005)
+
+    def test_held_value_after_close(self):
+        low, high = measure.tone_gains(load("sampler_loss/sampler_switched.txt"), "hold", measure.SAMPLE_DELAY)
+        self.assertAlmostEqual(low, 0.5, delta=1e-4)
+        self.assertAlmostEqual(20 * math.log10(high / 0.5), 0.05 - 1.3, delta=0.005)
+
+    def test_fixed_load_at_close(self):
+        low, high = measure.tone_gains(load("sampler_loss/sampler_fixed.txt"), "vout", 0.0)
+        self.assertAlmostEqual(low, 0.5, delta=1e-4)
+        self.assertAlmostEqual(20 * math.log10(high / 0.5), 0.05, delta=0.005)
+
+    def test_two_tones_apart(self):
+        times = numpy.arange(40) * 25e-6 + 3e-6
+        values = 0.6 + 0.02 * numpy.cos(2 * math.pi * 8000 * times + 0.3) + 0.03 * numpy.sin(2 * math.pi * 1000 * times)
+        low, high = measure.sampled_amplitudes(times, values, (1000.0, 8000.0))
+        self.assertAlmostEqual(low, 0.03, delta=1e-9)
+        self.assertAlmostEqual(high, 0.02, delta=1e-9)
+
+    def test_no_windows(self):
+        table = load("sampler_no_windows.txt")
+        with self.assertRaises(measure.MeasureError):
+            measure.tone_gains(table, "hold", measure.SAMPLE_DELAY)
+
+    def test_missing_tone(self):
+        times = numpy.arange(40) * 25e-6
+        values = 0.6 + 0.03 * numpy.sin(2 * math.pi * 1000 * times)
+        with self.assertRaises(measure.MeasureError):
+            measure.sampled_amplitudes(times, values, (1000.0, 8000.0))
+
+    def test_missing_record(self):
+        folder = self.copy("sampler_loss")
+        (folder / "sampler_fixed.txt").unlink()
+        with self.assertRaises(measure.MeasureError):
+            measure.sampler_figures(folder)
+
+    def test_garbled_tone(self):
+        folder = self.copy("sampler_loss")
+        path = folder / "sampler_switched.txt"
+        lines = path.read_text().splitlines()
+        lines[100] = lines[100].replace("e-01", "e-0l", 1)
+        path.write_text("\n".join(lines) + "\n")
+        with self.assertRaises(measure.MeasureError):
+            measure.sampler_figures(folder)
+
+    def test_calibration_not_done(self):
+        folder = self.copy("sampler_loss")
+        path = folder / "sampler_cal.txt"
+        table = measure.read_table(path)
+        names = ["time", "v(clk)", "v(en)", "v(done)", "vdd_level"]
+        rows = zip(table["time"], table["v(clk)"], table["v(en)"], numpy.zeros_like(table["time"]), table["vdd_level"])
+        path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{value:.9e}" for value in row) for row in rows) + "\n")
+        with self.assertRaises(measure.MeasureError):
+            measure.sampler_figures(folder)
+
+    def test_bench_without_results(self):
+        folder = tempfile.mkdtemp(prefix="rutlaf-measure-")
+        self.assertEqual(measure.main(["measure.py", "sampler", folder]), 1)
 
 
 class InputTest(unittest.TestCase):

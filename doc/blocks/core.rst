@@ -10,7 +10,7 @@ Ports
 Port                        Direction  Description
 ==========================  =========  ======================================================
 vin                         input      Filter input, about vcm, from a 10 kOhm source
-vout                        output     Node 5, which drives the ADC's 2 pF sampling input
+v5                          output     Node 5, the input of the output buffer
 vcm                         input      0.60 V common mode, a gate load of nine OTA inputs
 ib_t1, ib_12, ib_54, ib_t5  input      12 tail units each (37.5 nA at the centre code)
 ib_21, ib_23, ib_43, ib_45  input      10 tail units each (31.25 nA)
@@ -79,19 +79,9 @@ The noise includes the 10 kOhm source. The power includes the 319 nA of tail pin
 Sampling ADC
 ------------
 
-An ADC that samples node 5 shares the 6 pF of C5 with its own hold capacitor. core_sampler runs two cores side by side with a 25 mV peak tone at 1 kHz and then 8 kHz. One carries a fixed 2 pF, as the sign-off testbenches do. The other is sampled at 40 kS/s through an ideal 1 kOhm switch onto 2 pF that keeps its last sample, with a 2 us track window. Both outputs are read 5 us after each window closes, 160 samples over 4 ms after 2 ms of settling, and the tone's amplitude is taken from them by a single-bin transform.
-
-=====================================================  =========  ======  =========================================
-Figure                                                 Value      Corner  Command
-=====================================================  =========  ======  =========================================
-Gain at 8 kHz over 1 kHz, fixed 2 pF                   +0.01 dB   tt      ``benches/blocks/run core_sampler tt``
-Gain at 8 kHz over 1 kHz, sampled                      -1.32 dB   tt      ``benches/blocks/run core_sampler tt``
-Loss at 8 kHz from sampling (sampling_loss_8k_db)      1.33 dB    tt      ``benches/blocks/run core_sampler tt``
-=====================================================  =========  ======  =========================================
-
-Node 5 recovers from each sample with the time constant of C5 and the OTAs that drive it, far longer than the 2 us window, so the ADC sees each new sample mixed with the last. The 1.33 dB loss alone is more than the 0.5 dB ripple limit. The core does not yet meet its ripple with this ADC, and node 5 needs a buffer or the ADC a much longer track window. The rate and track window are taken from the second reading of the plan (see Design review, row C1), not from a stated ADC.
+Node 5 does not drive the ADC. An ADC that samples node 5 directly shares its charge with the hold capacitor at every sample, and node 5 recovers with the time constant of C5 and the OTAs that drive it, far longer than a 2 us track window. A testbench of the first core (C5 of 6 pF, sampled at 40 kS/s through an ideal switch onto 2 pF that keeps its last sample) put the sampled gain at 8 kHz 1.33 dB below that with a fixed 2 pF at tt, more than the 0.5 dB ripple limit. The output buffer now stands between node 5 and vout, and that testbench was replaced by the whole-circuit sampler testbench (see Buffer).
 
 Not run
 -------
 
-The core was simulated in transient only in core_sampler at tt. It was not simulated with mismatch, with the real bias block or after extraction, and its noise was taken at tt only. Its THD belongs to the whole-circuit testbench and was not run here.
+The core has no transient testbench of its own. It was not simulated with mismatch, with the real bias block or after extraction, and its noise was taken at tt only. Its THD belongs to the whole-circuit testbench and was not run here.

@@ -29,6 +29,52 @@ def chebyshev(x, order=5, ripple=0.1):
     return 0.5 / numpy.sqrt(1 + epsilon ** 2 * t ** 2)
 
 
+def sampler_records(fixed_gains, sampled_gains, periods=64, rate=40e3, track=2e-6, vdd=1.2):
+    """Tones at 1 kHz and 8 kHz through a filter, once held on a capacitor after each 2 us track window
+    and once read directly with a fixed load."""
+    period = 1 / rate
+    opens = period - track + numpy.arange(periods) * period
+    closes = opens + track
+    edges = numpy.concatenate([opens - 0.5e-9, opens + 0.5e-9, closes - 0.5e-9, closes + 0.5e-9, closes + 1e-6])
+    time = numpy.unique(numpy.concatenate([[0.0], numpy.arange(2.5e-6, periods * period, 5e-6), edges]))
+    time = time[time <= periods * period]
+
+    def tones(t, gains, delay):
+        return 0.6 + sum(0.05 * gain * numpy.sin(2 * math.pi * frequency * t + 0.4 * k - delay * frequency)
+                         for k, (frequency, gain) in enumerate(zip((1000.0, 8000.0), gains)))
+
+    # Hold the output at each close, and ramp towards it while tracking
+    track_level = numpy.zeros_like(time)
+    hold = numpy.full_like(time, 0.6)
+    previous = 0.6
+    for start, stop in zip(opens, closes):
+        inside = (time >= start) & (time < stop)
+        hold[inside] = previous + (tones(time[inside], sampled_gains, 1.5e-5) - previous) * (time[inside] - start) / track
+        track_level[inside] = vdd
+        previous = float(tones(stop, sampled_gains, 1.5e-5))
+        hold[time >= stop] = previous
+
+    vin = tones(time, (1.0, 1.0), 0.0)
+    common = {"time": time, "v(track)": track_level}
+    switched = dict(common, **{"v(hold)": hold, "v(vin)": vin, "vdd_level": numpy.full_like(time, vdd)})
+    fixed = dict(common, **{"v(vout)": tones(time, fixed_gains, 1e-5), "v(vin)": vin, "vdd_level": numpy.full_like(time, vdd)})
+    return switched, fixed
+
+
+def write_sampler(folder, droop_db):
+    """A sampler run whose sampled gain at 8 kHz over 1 kHz differs from the fixed load's by droop_db."""
+    (HERE / folder).mkdir(exist_ok=True)
+    time = numpy.array([0.0, 19.99e-6, 20.01e-6, 2.3e-3, 2.34e-3, 2.35e-3, 2.5e-3])
+    write(f"{folder}/sampler_cal.txt", {"time": time, "v(clk)": numpy.zeros_like(time),
+                                        "v(en)": numpy.where(time > 20e-6, 1.2, 0.0),
+                                        "v(done)": numpy.where(time > 2.34e-3, 1.2, 0.0),
+                                        "vdd_level": numpy.full_like(time, 1.2)})
+    fixed_high = 0.5 * 10 ** (0.05 / 20)
+    switched, fixed = sampler_records((0.5, fixed_high), (0.5, fixed_high * 10 ** (droop_db / 20)))
+    write(f"{folder}/sampler_switched.txt", switched)
+    write(f"{folder}/sampler_fixed.txt", fixed)
+
+
 def main():
     # First-order low-pass at 10 kHz
     frequency = sweep()
@@ -87,6 +133,15 @@ def main():
     # Noise sweep that stops short of 20 kHz
     frequency = sweep(10, 1e4, 20)
     write("noise_short.txt", {"frequency": frequency, "onoise_spectrum": numpy.full_like(frequency, 1e-6)})
+
+    # Sampled copy 1.3 dB below the fixed copy at 8 kHz, and one 0.4 dB above it
+    write_sampler("sampler_loss", -1.3)
+    write_sampler("sampler_gain", 0.4)
+
+    # Track gate that never opens
+    switched, _ = sampler_records((0.5, 0.5), (0.5, 0.5))
+    switched["v(track)"] = numpy.zeros_like(switched["time"])
+    write("sampler_no_windows.txt", switched)
 
 
 if __name__ == "__main__":
