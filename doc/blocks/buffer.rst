@@ -141,6 +141,43 @@ The sampler testbench runs the whole circuit. It calibrates with the logic in th
 
 Each column comes from ``signoff sim signoff/rutlaf.toml sampler --corner CORNER --samples 0 --out build/try/sampler_CORNER``, and each run takes about five minutes on one core. Without the buffer the first core lost 1.33 dB in the same comparison.
 
+Whole circuit
+~~~~~~~~~~~~~
+
+The buffer's input adds about 31 fF to node 5 next to its 8 pF, and node 5 keeps the 72 um rppd of the other nodes. The whole circuit with the buffer in place gives the following at tt, and the cal testbench gives the same at ss_cold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - Command
+   * - -3 dB frequency after calibration (cal.f3db_hz)
+     - 10029 Hz
+     - 10082 Hz
+     - ``signoff sim signoff/rutlaf.toml cal --corner CORNER --samples 0 --out build/try/cal_CORNER``
+   * - Passband ripple to 8 kHz (cal.ripple_db)
+     - 0.099 dB
+     - 0.207 dB
+     - as above
+   * - Gain of a 1 kHz tone (cal.gain_1k_db)
+     - -6.113 dB
+     - -6.121 dB
+     - as above
+   * - Supply power, clock stopped (cal.power_uw)
+     - 2.61 uW
+     - 2.32 uW
+     - as above
+   * - Output noise, 100 Hz to 20 kHz (noise.noise_uv)
+     - 173.4 uV
+     - not run
+     - ``signoff sim signoff/rutlaf.toml noise --corner tt --samples 0 --out build/try/noise_tt``
+   * - THD, 100 mV peak to peak at 1 kHz (thd.thd_db)
+     - -48.9 dB
+     - not run
+     - ``signoff sim signoff/rutlaf.toml thd --corner tt --samples 0 --out build/try/thd_tt``
+
 Not run
 -------
 
