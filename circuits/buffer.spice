@@ -16,7 +16,7 @@ XP2 out fb tail tail sg13_lv_pmos w=60u l=1.5u ng=4 as=15.9p ad=11.4p ps=92.12u 
 * Cascoded NMOS mirror
 * Stacked diodes put da near 0.6 V, so the two pair devices see the same drain voltage and the systematic offset stays under 0.25 mV.
 XNB1 xa xa vss vss sg13_lv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ strong inversion for a low offset share, small for the mirror pole
-XNC1 da da xa vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ cascode diode
+XNC1 da da xa vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ cascode diode, W/L of 1 stacks da to about 0.6 V at tt
 XNB2 xb xa vss vss sg13_lv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as XNB1
 XNC2 out da xb vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as XNC1, sets the output resistance with XP2
 
