@@ -53,12 +53,14 @@ blocks:
 	for bench in benches/blocks/*.sp; do benches/blocks/run $$(basename $$bench .sp) $(CORNER) || exit 1; done
 
 # Run each block's shortest testbench at the crossings, and record them in doc/crossings.rst
-crossings: rtl
+crossings: rtl layout
+	signoff extract signoff/core.toml core
 	$(PYTHON) scripts/crossings.py
 
 # Calibrate at tt, then hold the code across temperature and supply
-drift: rtl
-	benches/blocks/run benches/drift.sp tt
+drift: rtl layout
+	signoff extract signoff/core.toml core
+	benches/blocks/run benches/drift.sp tt --extracted
 
 # Run the whole sign-off
 signoff: rtl

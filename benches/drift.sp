@@ -64,28 +64,50 @@ alterparam hold=1
 alterparam held_code=$&final_code
 
 * Hold the code and sweep the temperature, then the supply
-foreach case nominal cold hot low_supply high_supply
-  alterparam vdd=1.2
-  if $case eq low_supply
-    alterparam vdd=1.08
-  end
-  if $case eq high_supply
-    alterparam vdd=1.32
-  end
-  reset
-  option temp=27
-  if $case eq cold
-    option temp=0
-  end
-  if $case eq hot
-    option temp=70
-  end
-  ac dec 100 1 100k
-  meas ac reference find vdb(vout) at=1
-  let target = reference - 3
-  meas ac f3db when vdb(vout)=$&target fall=1
-  echo "drift_f3db_$case = $&f3db"
-end
+alterparam vdd=1.2
+reset
+option temp=27
+ac dec 100 1 100k
+meas ac reference find vdb(vout) at=1
+let target = reference - 3
+meas ac f3db when vdb(vout)=$&target fall=1
+echo "drift_f3db_nominal = $&f3db"
+
+alterparam vdd=1.2
+reset
+option temp=0
+ac dec 100 1 100k
+meas ac reference find vdb(vout) at=1
+let target = reference - 3
+meas ac f3db when vdb(vout)=$&target fall=1
+echo "drift_f3db_cold = $&f3db"
+
+alterparam vdd=1.2
+reset
+option temp=70
+ac dec 100 1 100k
+meas ac reference find vdb(vout) at=1
+let target = reference - 3
+meas ac f3db when vdb(vout)=$&target fall=1
+echo "drift_f3db_hot = $&f3db"
+
+alterparam vdd=1.08
+reset
+option temp=27
+ac dec 100 1 100k
+meas ac reference find vdb(vout) at=1
+let target = reference - 3
+meas ac f3db when vdb(vout)=$&target fall=1
+echo "drift_f3db_low_supply = $&f3db"
+
+alterparam vdd=1.32
+reset
+option temp=27
+ac dec 100 1 100k
+meas ac reference find vdb(vout) at=1
+let target = reference - 3
+meas ac f3db when vdb(vout)=$&target fall=1
+echo "drift_f3db_high_supply = $&f3db"
 .endc
 
 .end
