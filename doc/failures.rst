@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry is a failure met while the first cut was designed, with its cause and the fix. Figures are from the schematic at tt unless another corner is named.
+Each entry is a failure met while the design was built, with its cause and the fix. Figures are from the schematic at tt unless another corner or the extracted layout is named.
 
 OTA and core
 ------------
@@ -15,8 +15,8 @@ Low A0 and offset from the first mirrors
 NMOS diodes below 4 UT at ff_hot
    The kit's NMOS threshold is near zero at ff_hot, so wide diodes sat at 80 mV or less. The offset reached -7 mV and the tail ran 3.5% high. The tail bottoms are now stacks of long devices in moderate inversion, and the output mirror bottoms are narrow.
 
-Sampling ADC costs 1.33 dB at 8 kHz (open)
-   An ADC that samples node 5 at 40 kS/s with a 2 us track window and keeps its last sample shares charge with C5 at every sample, and node 5 cannot recover within the window. The sampled gain at 8 kHz falls 1.33 dB against a fixed 2 pF load, more than the 0.5 dB ripple limit. Not fixed yet. Node 5 needs a buffer, or the ADC a longer track window.
+Sampling ADC cost 1.33 dB at 8 kHz
+   An ADC that samples node 5 at 40 kS/s with a 2 us track window and keeps its last sample shares charge with C5 at every sample, and node 5 cannot recover within the window, because its time constant is the filter's own. The sampled gain at 8 kHz fell 1.33 dB against a fixed 2 pF load, more than the 0.5 dB ripple limit. Node 5 now drives a unity-gain buffer, and C5 is an 8 pF unit like C1 to C4. The sampled gain at 8 kHz is now within 0.02 dB of the fixed load's.
 
 Integrator phase lag of about 1 degree
    Mirror areas sized for offset, flicker noise and A0 put the OTA's internal poles near 0.6 MHz, and the core's ripple was 0.63 dB (0.81 dB at ff_hot). Each node capacitor now sits behind a series rppd resistor whose zero cancels the lag, and the ripple is 0.10 dB.
@@ -72,8 +72,62 @@ Comparator kickback
 Offset bench that read mismatch as G
    replica_offset took G from two monitor OTAs driven in opposite directions, so with mismatch their own offsets entered the difference. One sample read G as 24.9 nS instead of about 393 nS, and its residual offset as 287 uV instead of 18 uV. G now comes from one OTA whose input steps from +0.5 mV to -0.5 mV.
 
+Output buffer
+-------------
+
+NMOS pair with too little output resistance
+   In a follower the output-side pair device sits at its own gate voltage, about 0.2 V of drain voltage for an NMOS, where the kit's NMOS has an intrinsic gain of only 30 to 40 in weak inversion. A0 would have been near 30 dB. The pair is PMOS and drives a cascoded NMOS mirror, which gives 49 dB to 58 dB.
+
+Systematic offset from a self-cascode mirror
+   A self-cascode mirror left the diode side at 0.29 V against 0.6 V on the output, and the offset was -0.94 mV. Stacked diodes now put both pair drains near 0.6 V, and the systematic offset is under 0.25 mV at every corner.
+
+Mirror pole near the crossing
+   Mirror bottoms of 2u/20u in strong inversion put the mirror pole near 1.4 MHz, and the margin with vout open fell to about 61 degrees. Bottoms of 1u/10u give 67.6 degrees at the worst corner, at the cost of an offset sigma that rose from about 0.6 mV to 0.93 mV.
+
+Loop testbench too optimistic
+   Driving the buffer's input from an ideal source overstated the margin by 2 to 2.5 degrees, because node 5 reaches C5 only through its 37 kOhm rppd. The buffer testbenches now drive the input through a copy of node 5.
+
+Slow settling at ss_hot
+   With 28 tail units, 0.114% of a 30 mV kick was left after 2 us at ss_hot. The tail is now 30 units (0.75 uA), which leaves 0.069%.
+
+Sampler testbench too slow
+   Sequential tones with cell-driven switches had not finished after 15 minutes. Both tones now run in one record, nothing is sampled during calibration, and the switch gates have 20 ns edges from bench sources. A run takes about 5 minutes.
+
+Held-code operating point with two circuits in one deck
+   With two copies of the whole circuit in one deck, the held-code operating point failed at ss_cold, and the transient fallback left vcm at 8 mV. The switched and the fixed load now run one after the other on one copy.
+
+Leakage while powered down (open)
+   With en low the buffer passes 0.5 nA from vdd to vss at tt and 6.5 nA at ff_hot, through its NMOS mirror from vout, which is held at vdd. The kit's NMOS leaks about 1 nA even at 0.15u/10u with its gate at vss at ff_hot, so a footer did not cut it, and holding the pair's well at vdd raised it to 8.4 nA. The specification sets no power-down current, so it is stated in the buffer's guide and left as it is.
+
+Core layout
+-----------
+
+Generator defaults
+   Magic's MOS generator leaves multi-finger gates unjoined unless conn_gates is set, and at 0.15 um width it puts the gate contact too close to the source and drain contacts (M1.b). The script sets conn_gates for series chains and draws the narrow hold switches with a longer poly cover.
+
+Substrate and wells open in LVS
+   Tie stubs that stopped short of their vias left the substrate untied, a tie contact painted over a via replaced it, and a misplaced n-tap via left the PMOS wells floating. Tie vias are now painted last, on Metal1 tabs, and the n-tap via position is taken before the row height is updated.
+
+Small shapes and stacked vias
+   Minimum contacts and inner chain contacts failed M1.d and M2.d, gate vias failed V1.c, V1.c1 and M2.c1, a via1 stacked on the resistor generator's own via1 broke V1.a, an L-shaped TopMetal1 strap failed TM1.a, and short spines failed M4.d. Metal1 and Metal2 pads, stacks that start at Metal2 on the resistor terminals, overlapping strap pieces and longer spine ends clear them.
+
+No EXTBlock over the resistors
+   Magic writes no EXTBlock layer over an rppd, so the kit's deck did not see the resistors as intended. scripts/extblock.py adds it to the GDS.
+
+Ripple 0.59 dB at ff_hot after extraction
+   The first routing ran every spine of the OTA to the cell edge, which put 24 fF on da and 44 fF on nd. The ripple with the core extracted rose to 0.59 dB at ff_hot, over the 0.5 dB limit. Spines now sit near the middle of their net's pins, and the ripple is 0.35 dB.
+
 Whole circuit
 -------------
+
+No operating point with en low at ff_cold
+   At ff, 1.32 V and 0 C the powered-down circuit had no DC operating point. The filter nodes, vout and the replica's inputs, plates and output connected only through off devices, and gmin stepping, source stepping and the transient fallback all failed. Every filter node is now held at vdd through a 0.15u/10u PMOS while en is low, vout likewise, the replica's OTA output likewise while the replica is off, and the logic holds az high while powered down, which ties the replica's inputs and plates. A PMOS is used because an NMOS of that size with its gate at vss leaks 1 nA at ff_hot, against 3.4 pA for the PMOS.
+
+Operating point before the logic runs
+   d_cosim gives 0 on every output until the logic first runs, so the operating point saw az low and the replica's inputs and top plate floating, although en low holds az high in the logic. az and code[5], which reset high, now cross the co-simulation bridge inverted and are restored in the logic's SPICE view, so the operating point sees the reset state.
+
+Operating point at reltol 1e-4 (open)
+   With the sign-off's reltol of 1e-4, the powered-down operating point still falls back to the transient operating point at tt and ss_cold, although every node has a DC path. At reltol 1e-3 gmin stepping converges at ss_cold, with every held node at the rail, and 1 TOhm on every node does not help at 1e-4, so this is a tolerance limit of the solver and not a floating node. The fallback's 10 us transient starts from the same powered-down state, and en rises only at 20 us.
 
 Calibration two codes low from a kick on vcm
    The first replica returned Ci's top plate to vcm at the start of every reset, so each trial pushed Ci vthr (3.2 pC) into vcm, and a charge-balance capacitor on vcm did not keep the error out of the auto-zero. Calibration picked code 27 at tt and the cutoff was 9431 Hz. Ci is now emptied during az and charged to vthr only after it, the comparator compares the ramp with vthr, and the reset draws nothing from vcm.
