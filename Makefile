@@ -4,7 +4,7 @@ PYTHON ?= python3
 CORNER ?= tt
 BUILD := build
 
-.PHONY: all rtl cal test cases blocks signoff clean
+.PHONY: all rtl cal test cases blocks mismatch-split signoff clean
 
 all: rtl
 
@@ -31,6 +31,10 @@ cases:
 # Run every block bench at one corner
 blocks:
 	for bench in benches/blocks/*.sp; do benches/blocks/run $$(basename $$bench .sp) $(CORNER) || exit 1; done
+
+# Split the calibrated cutoff's mismatch spread by block, eight samples at tt
+mismatch-split: rtl
+	$(PYTHON) scripts/mismatch_split.py --out $(BUILD)/mismatch
 
 # Run the whole sign-off
 signoff: rtl
