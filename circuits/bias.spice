@@ -1,6 +1,7 @@
 * Rutlaf bias and tuning DAC
 
 .subckt bias iref en enb d5 d4 d3 d2 d1 d0 d5b d4b d3b d2b d1b d0b rep_on rep_onb
++ ib_rep2 ib_rep3 ib_rep4 ib_rep5 ib_rep6 ib_rep7 ib_rep8
 + ib_t1 ib_12 ib_21 ib_23 ib_32 ib_34 ib_43 ib_45 ib_54 ib_t5 ib_rep ib_vcm vdd vss
 
 * Mirror the reference at a quarter
@@ -89,6 +90,30 @@ XM_rep top_rep tail vdd vdd sg13_lv_pmos w=48u l=18u ng=12 as=10.32p ad=9.12p ps
 XE_rep mid_rep enb top_rep vdd sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ narrow and long, leaks 7 pA when off at ff_hot
 XR_rep ib_rep rep_onb mid_rep vdd sg13_lv_pmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ long, small drop at 55 nA
 
+* Source the other replica cells' tail currents
+* Each cell has a 12-unit group like XM_rep, placed beside the core's 12-unit groups. All draw only while rep_on is high.
+XM_rep2 top_rep2 tail vdd vdd sg13_lv_pmos w=48u l=18u ng=12 as=10.32p ad=9.12p ps=61.16u pd=52.56u $ 12 units, as XM_rep
+XE_rep2 mid_rep2 enb top_rep2 vdd sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as XE_rep
+XR_rep2 ib_rep2 rep_onb mid_rep2 vdd sg13_lv_pmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as XR_rep
+XM_rep3 top_rep3 tail vdd vdd sg13_lv_pmos w=48u l=18u ng=12 as=10.32p ad=9.12p ps=61.16u pd=52.56u $ 12 units, as XM_rep
+XE_rep3 mid_rep3 enb top_rep3 vdd sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as XE_rep
+XR_rep3 ib_rep3 rep_onb mid_rep3 vdd sg13_lv_pmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as XR_rep
+XM_rep4 top_rep4 tail vdd vdd sg13_lv_pmos w=48u l=18u ng=12 as=10.32p ad=9.12p ps=61.16u pd=52.56u $ 12 units, as XM_rep
+XE_rep4 mid_rep4 enb top_rep4 vdd sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as XE_rep
+XR_rep4 ib_rep4 rep_onb mid_rep4 vdd sg13_lv_pmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as XR_rep
+XM_rep5 top_rep5 tail vdd vdd sg13_lv_pmos w=48u l=18u ng=12 as=10.32p ad=9.12p ps=61.16u pd=52.56u $ 12 units, as XM_rep
+XE_rep5 mid_rep5 enb top_rep5 vdd sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as XE_rep
+XR_rep5 ib_rep5 rep_onb mid_rep5 vdd sg13_lv_pmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as XR_rep
+XM_rep6 top_rep6 tail vdd vdd sg13_lv_pmos w=48u l=18u ng=12 as=10.32p ad=9.12p ps=61.16u pd=52.56u $ 12 units, as XM_rep
+XE_rep6 mid_rep6 enb top_rep6 vdd sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as XE_rep
+XR_rep6 ib_rep6 rep_onb mid_rep6 vdd sg13_lv_pmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as XR_rep
+XM_rep7 top_rep7 tail vdd vdd sg13_lv_pmos w=48u l=18u ng=12 as=10.32p ad=9.12p ps=61.16u pd=52.56u $ 12 units, as XM_rep
+XE_rep7 mid_rep7 enb top_rep7 vdd sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as XE_rep
+XR_rep7 ib_rep7 rep_onb mid_rep7 vdd sg13_lv_pmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as XR_rep
+XM_rep8 top_rep8 tail vdd vdd sg13_lv_pmos w=48u l=18u ng=12 as=10.32p ad=9.12p ps=61.16u pd=52.56u $ 12 units, as XM_rep
+XE_rep8 mid_rep8 enb top_rep8 vdd sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as XE_rep
+XR_rep8 ib_rep8 rep_onb mid_rep8 vdd sg13_lv_pmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as XR_rep
+
 * Load the wires
 XCW_iref iref vss cparasitic c=10f
 XCW_pref pref vss cparasitic c=20f
@@ -106,4 +131,11 @@ XCW_45 ib_45 vss cparasitic c=5f
 XCW_54 ib_54 vss cparasitic c=5f
 XCW_t5 ib_t5 vss cparasitic c=5f
 XCW_rep ib_rep vss cparasitic c=5f
+XCW_rep2 ib_rep2 vss cparasitic c=5f
+XCW_rep3 ib_rep3 vss cparasitic c=5f
+XCW_rep4 ib_rep4 vss cparasitic c=5f
+XCW_rep5 ib_rep5 vss cparasitic c=5f
+XCW_rep6 ib_rep6 vss cparasitic c=5f
+XCW_rep7 ib_rep7 vss cparasitic c=5f
+XCW_rep8 ib_rep8 vss cparasitic c=5f
 .ends bias

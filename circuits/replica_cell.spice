@@ -1,11 +1,12 @@
-* Replica integrator
+* Replica integrator cell
 
 .include ota.spice
 
-.subckt replica out vcm vthr vstep ib az azb intg intgb on vdd vss
+.subckt replica_cell out vcm vthr vstep ib az azb intg intgb on gm gm_gate vdd vss
 
 * Filter OTA, auto-zeroed on gm during az
-XOTA gp gm amp ib vdd vss ota
+* gm_gate is the OTA's inverting input. The replica joins it to gm, and replica_loop breaks the auto-zero loop there.
+XOTA gp gm_gate amp ib vdd vss ota
 
 * Hold latch, set by intg and cleared by az
 * run stays high from the start of intg to the next az, so that Ci stays on the
@@ -53,12 +54,13 @@ XSTZ1 out az tz vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=
 XSTZ2 tz az bot vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as XSTZ1, a stack of two off devices in the gap
 XSBS bot runb vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 8 pF in well under a microsecond
 
-* Open a window of about 4 us when az falls
+* Open a window of about 6 us when az falls
 * The window must close well before intg rises, half a period later, so that the top
-* plate is released before its bottom plate moves. It lasts 3.3 us to 6.1 us over the corners.
+* plate is released before its bottom plate moves. It must also last seven time constants
+* of the host's 10 kOhm on vthr into the joined Ci of every cell (0.65 us with eight cells).
 XMW1 wait az vdd vdd sg13_lv_pmos w=0.15u l=40u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ starved, sets the window
 XMW2 wait az vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ clears wait within az
-XCWAIT wait vss cap_cmim w=25u l=25u $ 0.94 pF, with XMW1 sets the window
+XCWAIT wait vss cap_cmim w=25u l=37.5u $ 1.41 pF, with XMW1 sets the window
 XMG1 window1 az vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ series pair, twice the NMOS
 XMG2 window wait window1 vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as XMG1
 XMG3 window az vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ drives one switch gate
@@ -100,4 +102,4 @@ XCW13 vstep vss cparasitic c=5f
 XCW14 wait vss cparasitic c=3f
 XCW15 window vss cparasitic c=3f
 
-.ends replica
+.ends replica_cell

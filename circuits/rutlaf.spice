@@ -41,10 +41,12 @@ xcmp_buf cmp decision vdd vss sg13g2_buf_1
 
 * Analog blocks
 xbias iref en enb d5 d4 d3 d2 d1 d0 d5b d4b d3b d2b d1b d0b rep_en rep_enb
++ ib_rep2 ib_rep3 ib_rep4 ib_rep5 ib_rep6 ib_rep7 ib_rep8
 + ib_t1 ib_12 ib_21 ib_23 ib_32 ib_34 ib_43 ib_45 ib_54 ib_t5 ib_rep ib_vcm vdd vss bias
 xvcm vthr vcm tap tap ib_vcm vdd vss vcm_ref
 xcore vin vout vcm ib_t1 ib_12 ib_21 ib_23 ib_32 ib_34 ib_43 ib_45 ib_54 ib_t5 en vdd vss core
-xreplica ramp vcm vthr vstep ib_rep az_a azb intg_a intgb rep_en vdd vss replica
+xreplica ramp vcm vthr vstep ib_rep ib_rep2 ib_rep3 ib_rep4 ib_rep5 ib_rep6 ib_rep7 ib_rep8
++ az_a azb intg_a intgb rep_en vdd vss replica
 xcomparator vthr ramp strobe_a decision vdd vss comparator
 
 * Estimated wire loads between blocks
@@ -85,5 +87,12 @@ xw_ib_45 ib_45 vss cparasitic c=20f
 xw_ib_54 ib_54 vss cparasitic c=20f
 xw_ib_t5 ib_t5 vss cparasitic c=20f
 xw_ib_rep ib_rep vss cparasitic c=20f
+xw_ib_rep2 ib_rep2 vss cparasitic c=20f
+xw_ib_rep3 ib_rep3 vss cparasitic c=20f
+xw_ib_rep4 ib_rep4 vss cparasitic c=20f
+xw_ib_rep5 ib_rep5 vss cparasitic c=20f
+xw_ib_rep6 ib_rep6 vss cparasitic c=20f
+xw_ib_rep7 ib_rep7 vss cparasitic c=20f
+xw_ib_rep8 ib_rep8 vss cparasitic c=20f
 xw_ib_vcm ib_vcm vss cparasitic c=20f
 .ends rutlaf

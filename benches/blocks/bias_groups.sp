@@ -42,6 +42,7 @@ rd1b d1bs d1b 1k
 rd0b d0bs d0b 1k
 
 xdut iref en enb d5 d4 d3 d2 d1 d0 d5b d4b d3b d2b d1b d0b rep_on rep_onb
++ ib_rep2 ib_rep3 ib_rep4 ib_rep5 ib_rep6 ib_rep7 ib_rep8
 + ib_t1 ib_12 ib_21 ib_23 ib_32 ib_34 ib_43 ib_45 ib_54 ib_t5 ib_rep ib_vcm vdd 0 bias
 
 * Load each output with a stand-in OTA diode, and ib_vcm with a PMOS diode on its own supply
@@ -60,6 +61,13 @@ xl_45 ib_45 0 diode_load
 xl_54 ib_54 0 diode_load
 xl_t5 ib_t5 0 diode_load
 xl_rep ib_rep 0 diode_load
+xl_rep2 ib_rep2 0 diode_load
+xl_rep3 ib_rep3 0 diode_load
+xl_rep4 ib_rep4 0 diode_load
+xl_rep5 ib_rep5 0 diode_load
+xl_rep6 ib_rep6 0 diode_load
+xl_rep7 ib_rep7 0 diode_load
+xl_rep8 ib_rep8 0 diode_load
 vsupply_vcm vdd_vcm 0 {vdd}
 xl_vcm ib_vcm ib_vcm vdd_vcm vdd_vcm sg13_lv_pmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 

@@ -43,6 +43,7 @@ rd1b d1bs d1b 1k
 rd0b d0bs d0b 1k
 
 xdut iref en enb d5 d4 d3 d2 d1 d0 d5b d4b d3b d2b d1b d0b rep_on rep_onb
++ ib_rep2 ib_rep3 ib_rep4 ib_rep5 ib_rep6 ib_rep7 ib_rep8
 + ib_t1 ib_12 ib_21 ib_23 ib_32 ib_34 ib_43 ib_45 ib_54 ib_t5 ib_rep ib_vcm vdd 0 bias
 
 * Load every output with its own OTA, inputs and output held at 0.6 V
@@ -69,6 +70,20 @@ vs_t5 ib_t5 pin_t5 0
 xo_t5 common common common pin_t5 vdd 0 ota
 vs_rep ib_rep pin_rep 0
 xo_rep common common common pin_rep vdd 0 ota
+vs_rep2 ib_rep2 pin_rep2 0
+xo_rep2 common common common pin_rep2 vdd 0 ota
+vs_rep3 ib_rep3 pin_rep3 0
+xo_rep3 common common common pin_rep3 vdd 0 ota
+vs_rep4 ib_rep4 pin_rep4 0
+xo_rep4 common common common pin_rep4 vdd 0 ota
+vs_rep5 ib_rep5 pin_rep5 0
+xo_rep5 common common common pin_rep5 vdd 0 ota
+vs_rep6 ib_rep6 pin_rep6 0
+xo_rep6 common common common pin_rep6 vdd 0 ota
+vs_rep7 ib_rep7 pin_rep7 0
+xo_rep7 common common common pin_rep7 vdd 0 ota
+vs_rep8 ib_rep8 pin_rep8 0
+xo_rep8 common common common pin_rep8 vdd 0 ota
 vsupply_vcm vdd_vcm 0 {vdd}
 xl_vcm ib_vcm ib_vcm vdd_vcm vdd_vcm sg13_lv_pmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 

@@ -37,8 +37,8 @@ tran 20n 885u
 let t_az = 20.5*period - 0.1u
 let t_start = 21*period + 0.1u
 let t_end = 29*period - 0.1u
-meas tran stored_plus find v(xreplica.gp) at=$&t_az
-meas tran stored_minus find v(xreplica.gm) at=$&t_az
+meas tran stored_plus find v(xreplica.xcell1.gp) at=$&t_az
+meas tran stored_minus find v(xreplica.gm1) at=$&t_az
 meas tran v_start find v(ramp) at=$&t_start
 meas tran v_end find v(ramp) at=$&t_end
 meas tran ci_pf find v(ci_value) at=$&t_az

@@ -28,6 +28,7 @@ vci ci_value 0 {(cap_carea*73.03*73.03 + 40e-18*4*73.03)*1e12}
 
 .control
 let period = 1/32768
+let cells = 8
 let balance_scale = 1
 
 * Run at 70%, 100% and 140% of 37.5 nA, then at the current whose ramp ends at vthr
@@ -51,12 +52,12 @@ foreach percent 70 100 140 0
   let t_end = 29*period - 0.1u
   meas tran ci_pf find v(ci_value) at=$&t_az
   meas tran top_gap find v(ramp) at=$&t_gap
-  meas tran bottom_gap find v(xreplica.bot) at=$&t_gap
-  meas tran bottom_ramp find v(xreplica.bot) at=$&t_mid
-  meas tran plus_gap find v(xreplica.gp) at=$&t_gap
-  meas tran minus_gap find v(xreplica.gm) at=$&t_gap
-  meas tran plus_ramp find v(xreplica.gp) at=$&t_mid
-  meas tran minus_ramp find v(xreplica.gm) at=$&t_mid
+  meas tran bottom_gap find v(xreplica.xcell1.bot) at=$&t_gap
+  meas tran bottom_ramp find v(xreplica.xcell1.bot) at=$&t_mid
+  meas tran plus_gap find v(xreplica.xcell1.gp) at=$&t_gap
+  meas tran minus_gap find v(xreplica.gm1) at=$&t_gap
+  meas tran plus_ramp find v(xreplica.xcell1.gp) at=$&t_mid
+  meas tran minus_ramp find v(xreplica.gm1) at=$&t_mid
   meas tran v_start find v(ramp) at=$&t_start
   meas tran v_end find v(ramp) at=$&t_end
   meas tran threshold find v(vthr) at=$&t_end
@@ -64,13 +65,13 @@ foreach percent 70 100 140 0
   meas tran i_plus find i(vout_monitor) at=$&t_plus
   meas tran i_minus find i(vout_monitor) at=$&t_az
 
-  * Take the ramp current from the slope and the top-plate capacitance
-  * The jump of the top plate when its bottom plate rises to vthr gives Ci + Cp, the
-  * capacitance that the comparator sees.
+  * Take the ramp current of one cell from the slope and the top-plate capacitance
+  * The jump of the joined top plates when the bottom plates rise to vthr gives 8 Ci + Cp,
+  * the capacitance that the comparator sees.
   let slope = (v_start - v_end)/(t_end - t_start)
   let top_start = v_start + slope*0.1u
-  let c_top = ci_pf*1e-12*(bottom_ramp - bottom_gap)/(top_start - top_gap)
-  let i_ramp = slope*c_top
+  let c_top = cells*ci_pf*1e-12*(bottom_ramp - bottom_gap)/(top_start - top_gap)
+  let i_ramp = slope*c_top/cells
   let g = (i_plus - i_minus)/1e-3
   let step = (plus_gap - minus_gap) - (plus_ramp - minus_ramp)
   let a_eff = step/0.05

@@ -42,9 +42,10 @@ while level < 10
   let level = level + 1
 end
 
-* Take the current that the OTA sinks, above the ramp and at the nine ramp levels
-let above = -currents[0]
-let currents = -currents[1,9]
+* Take the current that one cell sinks, above the ramp and at the nine ramp levels
+let cells = 8
+let above = -currents[0]/cells
+let currents = -currents[1,9]/cells
 let mean = mean(currents)
 let departure = abs(currents - mean)/mean*100
 let swing_departure_pct = vecmax(departure)

@@ -4,6 +4,9 @@ Replica and comparator, seven calibration trials
 .include ../../circuits/vcm_ref.spice
 .inc $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
+* Pivot as the sign-off does, since the eight cells are slow to converge with sparse's default
+.option pivrel=0.5
+
 .param period={1/32768} balance=37.5n near=0.0075 far=0.2
 
 * Supplies and references
@@ -20,13 +23,22 @@ xvcm vthr vcm tap tap ib_vcm vdd 0 vcm_ref
 * Trials 3 and 5 run at the same current, after a ramp that ended near the threshold and
 * one that ended about 80 mV below it. Trials 2 and 7 do the same after a ramp near the
 * threshold and one about 80 mV above it.
-ibias_rep vdd ib pwl(0 {balance*(1+near)}
+vcurrent_level level 0 pwl(0 {balance*(1+near)}
 + {19*period} {balance*(1+near)} {19*period+10n} {balance*(1-near)}
 + {30*period} {balance*(1-near)} {30*period+10n} {balance*(1+near)}
 + {41*period} {balance*(1+near)} {41*period+10n} {balance*(1+far)}
 + {52*period} {balance*(1+far)} {52*period+10n} {balance*(1+near)}
 + {63*period} {balance*(1+near)} {63*period+10n} {balance*(1-far)}
 + {74*period} {balance*(1-far)} {74*period+10n} {balance*(1-near)})
+* Feed that current, in amperes, to each of the eight cells
+bib1 vdd ib1 i = v(level)
+bib2 vdd ib2 i = v(level)
+bib3 vdd ib3 i = v(level)
+bib4 vdd ib4 i = v(level)
+bib5 vdd ib5 i = v(level)
+bib6 vdd ib6 i = v(level)
+bib7 vdd ib7 i = v(level)
+bib8 vdd ib8 i = v(level)
 
 * Drive the phases as cal_sar does, eight periods of start-up and then trials of eleven
 * az is high from R0.5 to R1.5, intg from R2 to R10, the strobe from R10.5 to R11.5.
@@ -41,7 +53,7 @@ xintg_inv intgb intg_l vddl 0 sg13g2_inv_1
 xstrobe_buf strobe strobe_l vddl 0 sg13g2_buf_1
 
 * Replica, comparator as at the top level, and the decision's kit buffer
-xreplica ramp vcm vthr vstep ib az azb intg intgb vdd vdd 0 replica
+xreplica ramp vcm vthr vstep ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 az azb intg intgb vdd vdd 0 replica
 xcomparator vthr ramp strobe decision vdd 0 comparator
 xload decision_buffered decision vddl 0 sg13g2_buf_1
 xwire_ramp ramp 0 cparasitic c=10f
@@ -50,7 +62,7 @@ xwire_vthr vthr 0 cparasitic c=20f
 
 .control
 let period = 1/32768
-save v(ramp) v(vthr) v(vcm) v(decision) v(xreplica.gp) v(xreplica.gm) v(xreplica.window) v(vdd)
+save v(ramp) v(vthr) v(vcm) v(decision) v(xreplica.xcell1.gp) v(xreplica.gm1) v(xreplica.xcell1.window) v(vdd)
 
 * Find the balance current from one trial at 37.5 nA
 echo "replica_trial: one trial at 37.5 nA to find the balance current"
@@ -67,8 +79,8 @@ echo "balance current $&balance_na nA"
 
 * Time the window that charges the top plate to vthr after az
 let half = 0.5*v(vdd)[0]
-meas tran window_open when v(xreplica.window)=$&half rise=1
-meas tran window_close when v(xreplica.window)=$&half fall=1
+meas tran window_open when v(xreplica.xcell1.window)=$&half rise=1
+meas tran window_close when v(xreplica.xcell1.window)=$&half fall=1
 let window_us = (window_close - window_open)*1e6
 echo "window_us = $&window_us"
 
@@ -130,10 +142,10 @@ echo "shift_after_startup_pct = $&shift_first_pct"
 * Compare the offset stored on gm after one period of az with the start-up value
 let t_startup = 9.5*period - 0.1u
 let t_third = 31.5*period - 0.1u
-meas tran startup_plus find v(xreplica.gp) at=$&t_startup
-meas tran startup_minus find v(xreplica.gm) at=$&t_startup
-meas tran third_plus find v(xreplica.gp) at=$&t_third
-meas tran third_minus find v(xreplica.gm) at=$&t_third
+meas tran startup_plus find v(xreplica.xcell1.gp) at=$&t_startup
+meas tran startup_minus find v(xreplica.gm1) at=$&t_startup
+meas tran third_plus find v(xreplica.xcell1.gp) at=$&t_third
+meas tran third_minus find v(xreplica.gm1) at=$&t_third
 let autozero_residual_uv = ((third_minus - third_plus) - (startup_minus - startup_plus))*1e6
 echo "autozero_residual_uv = $&autozero_residual_uv"
 .endc

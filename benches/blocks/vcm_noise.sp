@@ -11,14 +11,14 @@ ibias ib 0 25n
 xdut vthr vcm tap tap ib vdd 0 vcm_ref
 cload vcm 0 300f
 
-* Load vcm with the replica's gp, parked in az after calibration
+* Load vcm with the gp nodes of the replica's eight cells, parked in az after calibration
 * Cs and Ca stand in for the replica itself. With az low its open nodes have no DC path, and the
 * noise analysis then reports hundreds of microvolts that are not there.
 .param parked=1
 vstep_source step_source 0 50m
 rstep step_source vstep 1k
-cstep vcm vstep {parked*1.36p+1f}
-cground vcm 0 {parked*2.71p+1f}
+cstep vcm vstep {parked*8*1.36p+1f}
+cground vcm 0 {parked*8*2.71p+1f}
 
 .control
 * Integrate the noise on vcm over the filter's noise band

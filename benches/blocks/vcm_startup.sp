@@ -3,6 +3,9 @@ Rutlaf vcm_ref start-up from enable
 .include ../../circuits/vcm_ref.spice
 .include ../../circuits/replica.spice
 
+* Pivot as the sign-off does, since the eight cells are slow to converge with sparse's default
+.option pivrel=0.5
+
 * Enable at 20 us, with vcm starting at 0 V
 .param ten=20u edge=1n period={1/32768}
 
@@ -39,6 +42,7 @@ rd1 0 d1 1k
 rd0 0 d0 1k
 
 xdut iref en enb d5 d4 d3 d2 d1 d0 d5b d4b d3b d2b d1b d0b rep_on rep_onb
++ ib_rep2 ib_rep3 ib_rep4 ib_rep5 ib_rep6 ib_rep7 ib_rep8
 + ib_t1 ib_12 ib_21 ib_23 ib_32 ib_34 ib_43 ib_45 ib_54 ib_t5 ib_rep ib_vcm vdd 0 bias
 
 xvcm vthr vcm tap tap ib_vcm vdd 0 vcm_ref
@@ -57,8 +61,9 @@ rintgb high intgb 1k
 vstep_source step_source 0 50m
 rstep step_source vstep 1k
 
-* Connect the replica, biased from ib_rep
-xreplica ramp vcm vthr vstep ib_rep az azb intg intgb vdd vdd 0 replica
+* Connect the replica's eight cells, biased from ib_rep to ib_rep8
+xreplica ramp vcm vthr vstep ib_rep ib_rep2 ib_rep3 ib_rep4 ib_rep5 ib_rep6 ib_rep7 ib_rep8
++ az azb intg intgb vdd vdd 0 replica
 xwire_ramp ramp 0 cparasitic c=10f
 
 * Load each core output with a stand-in OTA diode
@@ -80,8 +85,15 @@ xl_t5 ib_t5 0 diode_load
 * Start the replica discharged and its hold latch cleared, as at power-up
 * A discharged gp takes the most charge from vcm when az rises. The replica's other nodes are
 * set as well because with en low they float, and the operating point fails at ss_cold without them.
-.ic v(vcm)=0 v(tap)=0 v(xreplica.gp)=0 v(xreplica.gm)=0 v(xreplica.amp)=0
-+ v(ramp)=0 v(xreplica.tz)=0 v(xreplica.run)=0
+.ic v(vcm)=0 v(tap)=0 v(ramp)=0
++ v(xreplica.xcell1.gp)=0 v(xreplica.gm1)=0 v(xreplica.xcell1.amp)=0 v(xreplica.xcell1.tz)=0 v(xreplica.xcell1.run)=0
++ v(xreplica.xcell2.gp)=0 v(xreplica.gm2)=0 v(xreplica.xcell2.amp)=0 v(xreplica.xcell2.tz)=0 v(xreplica.xcell2.run)=0
++ v(xreplica.xcell3.gp)=0 v(xreplica.gm3)=0 v(xreplica.xcell3.amp)=0 v(xreplica.xcell3.tz)=0 v(xreplica.xcell3.run)=0
++ v(xreplica.xcell4.gp)=0 v(xreplica.gm4)=0 v(xreplica.xcell4.amp)=0 v(xreplica.xcell4.tz)=0 v(xreplica.xcell4.run)=0
++ v(xreplica.xcell5.gp)=0 v(xreplica.gm5)=0 v(xreplica.xcell5.amp)=0 v(xreplica.xcell5.tz)=0 v(xreplica.xcell5.run)=0
++ v(xreplica.xcell6.gp)=0 v(xreplica.gm6)=0 v(xreplica.xcell6.amp)=0 v(xreplica.xcell6.tz)=0 v(xreplica.xcell6.run)=0
++ v(xreplica.xcell7.gp)=0 v(xreplica.gm7)=0 v(xreplica.xcell7.amp)=0 v(xreplica.xcell7.tz)=0 v(xreplica.xcell7.run)=0
++ v(xreplica.xcell8.gp)=0 v(xreplica.gm8)=0 v(xreplica.xcell8.amp)=0 v(xreplica.xcell8.tz)=0 v(xreplica.xcell8.run)=0
 
 * Use Gear integration, as in the other transient benches
 .option method=gear reltol=1e-4
