@@ -14,7 +14,7 @@ The DAC adds a fixed part of 35 units (XF) and binary bits of 1 to 32 units (XB0
 
 which is exactly iref / 32 at code 32 (ratios 1/4, 67/67, 8 and 1/64), 52.2% at code 0 and 146.3% at code 63, in steps of 1.49% of the centre current.
 
-Each output passes two PMOS switches in series. The first (XE) opens when en is low. The second (XR) is the replica switch on ib_rep, and on every other output it is held on, so the replica and t1 see the same drops.
+Each output passes two PMOS switches in series. The first (XE) opens when en is low. The second (XR) is the replica switch on ib_rep to ib_rep8, and on every other output it is held on, so the replica and t1 see the same drops. The replica has eight cells, and each takes its own 12-unit group (XM_rep, XM_rep2 to XM_rep8). These groups are placed beside the core's 12-unit groups.
 
 .. list-table:: Outputs
    :header-rows: 1
@@ -22,7 +22,7 @@ Each output passes two PMOS switches in series. The first (XE) opens when en is 
    * - Pin
      - Bank units
      - Current at code 32
-   * - ib_t1, ib_12, ib_54, ib_t5, ib_rep
+   * - ib_t1, ib_12, ib_54, ib_t5, ib_rep, ib_rep2 to ib_rep8
      - 12
      - 37.5 nA
    * - ib_21, ib_23, ib_43, ib_45
@@ -56,7 +56,7 @@ Ports
    * - rep_on, rep_onb
      - in
      - Replica enable. Only rep_onb is used inside the block. rep_on is kept for the port list.
-   * - ib_t1 to ib_t5, ib_rep
+   * - ib_t1 to ib_t5, ib_rep, ib_rep2 to ib_rep8
      - out
      - PMOS sources into each OTA's tail diode. The current is flat within 0.1% from 30 mV to 450 mV of pin voltage.
    * - ib_vcm
@@ -73,7 +73,7 @@ With en high, the outputs follow the code applied to d5 to d0. After a code chan
 
 When en is low, XPU0 and XPU1 pull the unit and tail lines to vdd, XS1 opens the DAC reference branch, XS2 opens the vcm_ref sink and every XE switch opens. No output then carries more than 7.3 pA, even at ff_hot. The reference diode still draws iref from the external source. After en rises, the replica current reaches 0.1 LSB of its final value within 156 us (ss_cold), well before the first integration.
 
-When rep_on is low and en is high, only ib_rep stops. It then leaks 20 pA at ff_hot through XR_rep.
+When rep_on is low and en is high, only the replica outputs stop. Each then leaks about 20 pA at ff_hot through its XR switch (measured on ib_rep by bias_off), about 0.2 nW for the eight.
 
 Design notes
 ------------

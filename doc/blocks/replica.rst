@@ -1,11 +1,13 @@
 Replica integrator
 ==================
 
-The replica integrator measures the transconductance of one filter OTA against the clock. Ci, an 8 pF unit, is charged to vthr, and when the integration starts its bottom plate rises from vss to vthr, which lifts the top plate to about 2 vthr (0.8 V). The OTA then sinks a current set by an attenuated copy of the reference step and ramps the top plate down for exactly eight clock periods. The comparator tells the calibration logic whether the ramp ended below vthr. The decision flips where::
+The replica integrator measures the transconductance of the filter OTA against the clock. It is made of eight identical cells (``replica_cell``) whose top plates are joined into one ramp node, the comparator's inm. Each cell has its own OTA, its own 8 pF unit Ci, its own step capacitors, auto-zero and switches, and its own 12-unit group of the bias bank. In each cell Ci is charged to vthr, and when the integration starts its bottom plate rises from vss to vthr, which lifts the top plate to about 2 vthr (0.8 V). The OTA then sinks a current set by an attenuated copy of the reference step and ramps the joined top plates down for exactly eight clock periods. The comparator tells the calibration logic whether the ramp ended below vthr. The decision flips where::
 
     Grep a vstep 8 T = vthr Ci,   that is   Grep / Ci = fclk / a
 
-with Grep the small-signal G of the replica's OTA, a the step attenuation and T the clock period. The parasitic capacitance on the top plate of Ci cancels, because the threshold step and the ramp both see it.
+with Grep the mean small-signal G of the eight OTAs, a the step attenuation and T the clock period. Every cell sees the same step and swing as the single-cell replica did, so the equation holds cell by cell and the joined node takes their mean. The replica's own G mismatch therefore falls by the square root of eight. The parasitic capacitance on the joined top plates cancels, because the threshold step and the ramp both see it.
+
+The step is not attenuated by the number of cells. With a step of a vstep / 8, each cell would keep its output-conductance current while its signal current fell eight times, and the ramp error would grow eight times with it.
 
 The OTA is the filter's own ``ota`` cell, unchanged, with 12 tail units on ``ib`` (37.5 nA at the centre code) like the G1 OTAs of the core.
 
@@ -15,29 +17,33 @@ Ports
 =============  =========  ===================================================================
 Port           Direction  Description
 =============  =========  ===================================================================
-out            output     Top plate of Ci, to the comparator's inm
-vcm            input      0.60 V, the OTA's auto-zero reference. Loaded only by gp's 4.1 pF
-                          during az
+out            output     Joined top plates of the eight Ci, to the comparator's inm
+vcm            input      0.60 V, the OTAs' auto-zero reference. Loaded by the eight gp nodes
+                          (33 pF in all) while az is high
 vthr           input      0.400 V from the host, the reset level of Ci, its bottom plate
                           during the ramp, and the comparator's reference at the top level
 vstep          input      50 mV reference step
-ib             input      Tail current of the OTA, 12 units, zero after calibration
+ib1 to ib8     input      Tail currents of the eight OTAs, 12 units each, zero after
+                          calibration
 az, azb        input      Auto-zero phase and its complement, full-swing logic
 intg, intgb    input      Integration phase and its complement, full-swing logic
+on             input      High while the replica is powered. Low holds every OTA output at vdd
 vdd, vss       supply     1.2 V (1.08 V to 1.32 V) and ground
 =============  =========  ===================================================================
+
+``replica_cell`` has the same ports with one ``ib``, plus ``gm`` and ``gm_gate``. gm is the node of the step capacitors and the auto-zero switch, and gm_gate is the OTA's inverting input. The replica joins the two in every cell. They are separate ports only so that replica_loop can break the auto-zero loop at the OTA gate.
 
 Operation
 ---------
 
-A trial is eleven periods long. The code changes at R0, az is high from R0.5 to R1.5, intg from R2 to R10, and the strobe from R10.5 to R11.5, with R11 the next trial's R0. The replica adds two states of its own. run comes from a latch of two NOR gates that is set when intg rises and cleared when az rises, so Ci stays on the OTA while the comparator decides. window is a pulse of about 4 us that starts when az falls.
+A trial is eleven periods long. The code changes at R0, az is high from R0.5 to R1.5, intg from R2 to R10, and the strobe from R10.5 to R11.5, with R11 the next trial's R0. The replica adds two states of its own. run comes from a latch of two NOR gates that is set when intg rises and cleared when az rises, so Ci stays on the OTA while the comparator decides. window is a pulse of about 6 us that starts when az falls. Each cell has its own latch and window, and the cells run in step.
 
 ===================  ==================  =======================  ==============
 Phase                OTA inputs gp, gm   Ci top plate (out)       Ci bottom
 ===================  ==================  =======================  ==============
 az (1 T)             gp on vcm, gm on    shorted to the bottom    on vss
                      the OTA output      plate, so at vss
-window (about 4 us)  floating            on vthr                  on vss
+window (about 6 us)  floating            on vthr                  on vss
 rest of the gap      floating            floating at vthr         on vss
 intg (8 T)           stepped by          on the OTA output,       on vthr
                      -a vstep / 2 and    ramps down from 0.8 V
@@ -46,7 +52,7 @@ hold (1.5 T)         step removed        on the OTA output,       on vthr
                                          which idles
 ===================  ==================  =======================  ==============
 
-After done the logic holds az high and turns ib off. Ci then sits at vss on both plates and every node has a DC path.
+After done the logic holds az high and turns every ib off. Each Ci then sits at vss on both plates and every node has a DC path. While the replica is powered down (on low) a long, narrow PMOS in each cell holds the OTA output at vdd.
 
 Reset of Ci
 ~~~~~~~~~~~
@@ -63,6 +69,37 @@ Auto-zero
 During az the OTA runs in unity feedback from its output to gm, with gp on vcm. Its only load is the 4.1 pF on gm, so it settles with a time constant of about 10 us at the centre code. One period of az covers three of them, and the stored offset ends 39 uV short of the value after the long start-up az at tt (37 uV at ss_cold, 9 uV at ff_hot). That is 0.12% of G, nearly the same in every trial, and the first trial decides 0.5 mV (0.13% of G) away from the later ones. At code 0 the time constant doubles and the residual grows about fourfold.
 
 The switches on gp and gm are equal transmission gates, so their charge injection cancels between the two inputs. The PMOS is 1.7 times the NMOS, which balances their channel charge near 0.6 V.
+
+In auto-zero each cell is a unity-gain amplifier with Ci disconnected, so its loop has no rppd zero. The loop is an integrator on the 4.1 pF of gm, and it crosses unity at 8 kHz to 27 kHz, far below the OTA's internal poles near 0.6 MHz. The cells' loops are independent, since they meet only at vcm on the non-inverting inputs and at the joined top plates, which are disconnected during az.
+
+replica_loop (benches/replica_loop.sp) joins eight cells as the replica does and breaks every cell's loop between gm and gm_gate, with 1 GH closing the loop at DC and 1 F injecting the test signal on gm_gate. gm keeps the step capacitors and the switch, so the OTA sees its own load, and only the OTA gate (about 40 fF against 4.1 pF) is missing from it. The loop gain of each cell is -v(gm)/v(gm_gate). The bench sweeps the tail current to 52%, 100% and 147% of 37.5 nA (codes 0, 32 and 63) and prints the least phase margin of the 24 loops and its crossing.
+
+.. list-table:: Auto-zero loop, schematic, ``signoff sim signoff/rutlaf.toml replica_loop --corner CORNER --samples 0``
+   :header-rows: 1
+
+   * - Corner
+     - Least phase margin (phase_margin_deg)
+     - Its crossing (crossing_khz)
+   * - tt
+     - 88.3 degrees
+     - 22.6 kHz
+   * - ss_cold
+     - 88.4 degrees
+     - 23.0 kHz
+   * - ff_hot
+     - 88.2 degrees
+     - 21.8 kHz
+   * - tt_cold_smallcap
+     - 88.1 degrees
+     - 27.3 kHz
+   * - tt_hot_largecap
+     - 88.5 degrees
+     - 18.2 kHz
+   * - ff_cold
+     - 88.1 degrees
+     - 26.9 kHz
+
+The least margin is always at 147% of the tail current, where the crossing is highest. At tt the crossings at 52% and 100% are 8.0 kHz and 15.4 kHz (margins 88.9 and 88.6 degrees), and the DC loop gain is 55.7 dB at 100%. All eight cells agree within 0.001 dB and 0.001 degree, as they must without mismatch.
 
 Step and attenuation
 ~~~~~~~~~~~~~~~~~~~~
