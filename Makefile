@@ -6,7 +6,7 @@ PDK_ROOT ?= /opt/pdk
 CORNER ?= tt
 BUILD := build
 
-.PHONY: all rtl layout rules picture cal test cases blocks crossings drift signoff clean
+.PHONY: all rtl layout rules picture cal test cases blocks crossings drift mismatch-split signoff clean
 
 all: rtl layout
 
@@ -61,6 +61,10 @@ crossings: rtl layout
 drift: rtl layout
 	signoff extract signoff/core.toml core
 	benches/blocks/run benches/drift.sp tt --extracted
+
+# Split the calibrated cutoff's mismatch spread by block, eight samples at tt
+mismatch-split: rtl
+	$(PYTHON) scripts/mismatch_split.py --out $(BUILD)/mismatch
 
 # Run the whole sign-off
 signoff: rtl
