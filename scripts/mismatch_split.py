@@ -23,6 +23,8 @@ KIT_CELL = re.compile(r"(?i)sg13g2_\w+$")
 GROUPS = ("all", "own", "load", "output", "pair", "tail")
 OTA_GROUPS = {"load": r"XMP", "output": r"XMN", "pair": r"XM[ID][AB]$", "tail": r"XM[RT]"}
 CELLS_KEY = "kit cells"
+# The OTA's transistors, drawn once in ota_bare and wrapped with its wiring in ota
+OTA_CELLS = ("ota", "ota_bare")
 PARALLEL = 3
 
 # signoff's fixed samples 1 to 8, the first eight of the 16 that the f3db_mismatch row runs
@@ -34,6 +36,7 @@ BLOCKS = {
     "core": ("core", {"xcore": {"all"}}),
     "replica": ("replica", {"xreplica": {"all"}}),
     "bias": ("bias", {"xbias": {"all"}}),
+    "buffer": ("buffer", {"xbuffer": {"all"}}),
     "comparator": ("comparator", {"xcomparator": {"all"}}),
     "vcm_ref": ("vcm_ref", {"xvcm": {"all"}}),
     "interface": ("logic interface cells", {CELLS_KEY: {"all"}}),
@@ -43,7 +46,7 @@ BLOCKS = {
     "core_tail": ("core tails", {"xcore": {"tail"}}),
     "core_own": ("core capacitors, resistors and holds", {"xcore": {"own"}}),
 }
-WHOLE_PARTS = ["core", "replica", "bias", "comparator", "vcm_ref", "interface"]
+WHOLE_PARTS = ["core", "replica", "bias", "buffer", "comparator", "vcm_ref", "interface"]
 CORE_PARTS = ["core_load", "core_output", "core_pair", "core_tail", "core_own"]
 
 
@@ -157,7 +160,7 @@ def quiet_netlist(text, live, project=None, top=TOP):
             elif model.lower() in KIT_DEVICES:
                 if inside in (None, top):
                     raise SplitError(f"kit device {words[0]} lies outside every block")
-                group = ota_group(words[0]) if inside == "ota" else "own"
+                group = ota_group(words[0]) if inside in OTA_CELLS else "own"
                 body += f" mm_ok={{max(mm_all,mm_{group})}}"
             elif inside is None:
                 raise SplitError(f"instance {words[0]} lies outside every subcircuit")

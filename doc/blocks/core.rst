@@ -31,18 +31,18 @@ X23        vcm    v3     v2     coupling into node 2
 X32        v2     vcm    v3     coupling into node 3
 X34        vcm    v4     v3     coupling into node 3
 X43        v3     vcm    v4     coupling into node 4
-X45        vcm    vout   v4     coupling into node 4
-X54        v4     vcm    vout   coupling into node 5
-XT5        vcm    vout   vout   output termination
+X45        vcm    v5     v4     coupling into node 4
+X54        v4     vcm    v5     coupling into node 5
+XT5        vcm    v5     v5     output termination
 =========  =====  =====  =====  =================================
 
 The pairs about the centre are XT1 and XT5, X12 and X54, X21 and X45, X23 and X43, X32 and X34, C1 and C5, C2 and C4, with C3 alone. The layout must mirror each pair about one common centre.
 
-C1 to C4 are 8 pF cap_cmim (73.03 um square), and C5 is 6 pF (63.25 um square) so that the ADC's 2 pF completes node 5. Each capacitor sits behind a series rppd of 0.5u width. The resistor's zero cancels the 0.97 degree lag that the OTA's internal poles give at 10 kHz. The node 1 to 4 resistors are 72 um long (about 37 kOhm, 290 ns with 8 pF). The node 5 resistor is 128 um long (about 65 kOhm), because only C5 and not the ADC capacitor sees it. The zero is about 10% stronger than the lag at tt. That leaves the integrator within 0.16 degrees of ideal at 10 kHz at tt, finite A0 included (see OTA). A copy of the core without the resistors, not kept in the project, gave a ripple of 0.63 dB at tt and 0.81 dB at ff_hot.
+C1 to C5 are 8 pF cap_cmim units (73.03 um square). Node 5 drives only the output buffer, whose input adds about 31 fF. Each capacitor sits behind a series rppd of 0.5u width. The resistor's zero cancels the 0.97 degree lag that the OTA's internal poles give at 10 kHz. Every resistor is 72 um long (about 37 kOhm, 290 ns with 8 pF). The zero is about 10% stronger than the lag at tt. That leaves the integrator within 0.16 degrees of ideal at 10 kHz at tt, finite A0 included (see OTA). A copy of the core without the resistors, not kept in the project, gave a ripple of 0.63 dB at tt and 0.81 dB at ff_hot.
 
 After calibration the lag is nearly a design constant, since the mirror poles and G both scale with the tail current. What remains moves with the MIM and rppd corners, which is why ff_hot (both low) shows the largest ripple.
 
-The node nets v1 to v4 and vout each carry 40 fF of wire load, vcm 50 fF, vin 20 fF and each ``ib`` net 5 fF. Each node also carries about 90 fF of OTA gates and drains.
+The core is drawn (see Layout), so its schematic carries no estimated wire load. Each node carries about 90 fF of OTA gates and drains, and the extracted wiring adds 2765 fF over all nets.
 
 Results
 -------
