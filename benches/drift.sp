@@ -63,9 +63,13 @@ echo "drift_code = $&final_code"
 alterparam hold=1
 alterparam held_code=$&final_code
 
+* Solve the held-code operating point at reltol 1e-3. At 1e-4 Newton, gmin and source stepping
+* fail at ss, 1.08 V, 0 C with bcs passives, and the 10 us transient fallback leaves vcm near
+* 15 mV. At tt, 1e-3 moves the cutoff by 0.24 Hz.
 * Hold the code and sweep the temperature, then the supply
 alterparam vdd=1.2
 reset
+option reltol=1e-3
 option temp=27
 ac dec 100 1 100k
 meas ac reference find vdb(vout) at=1
@@ -75,6 +79,7 @@ echo "drift_f3db_nominal = $&f3db"
 
 alterparam vdd=1.2
 reset
+option reltol=1e-3
 option temp=0
 ac dec 100 1 100k
 meas ac reference find vdb(vout) at=1
@@ -84,6 +89,7 @@ echo "drift_f3db_cold = $&f3db"
 
 alterparam vdd=1.2
 reset
+option reltol=1e-3
 option temp=70
 ac dec 100 1 100k
 meas ac reference find vdb(vout) at=1
@@ -93,6 +99,7 @@ echo "drift_f3db_hot = $&f3db"
 
 alterparam vdd=1.08
 reset
+option reltol=1e-3
 option temp=27
 ac dec 100 1 100k
 meas ac reference find vdb(vout) at=1
@@ -102,6 +109,7 @@ echo "drift_f3db_low_supply = $&f3db"
 
 alterparam vdd=1.32
 reset
+option reltol=1e-3
 option temp=27
 ac dec 100 1 100k
 meas ac reference find vdb(vout) at=1

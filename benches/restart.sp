@@ -81,10 +81,14 @@ let final_code = 32*(v(code5)[last] gt half) + 16*(v(code4)[last] gt half) + 8*(
 let final_code = final_code + 4*(v(code2)[last] gt half) + 2*(v(code1)[last] gt half) + (v(code0)[last] gt half)
 echo final code $&final_code
 
+* Solve the held-code operating point at reltol 1e-3. At 1e-4 Newton, gmin and source stepping
+* fail at ss, 1.08 V, 0 C with bcs passives, and the 10 us transient fallback leaves vcm near
+* 15 mV. At tt, 1e-3 moves the cutoff by 0.24 Hz.
 * Hold the last code for the response
 alterparam hold=1
 alterparam held_code=$&final_code
 reset
+option reltol=1e-3
 ac dec 100 1 100k
 let gain_db = db(v(vout) / v(vin))
 wrdata restart_ac.txt gain_db

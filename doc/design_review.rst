@@ -49,12 +49,12 @@ Findings R1 to R9
      - A synchronised en is never seen once the clock stops, and a short en pulse can leave a stale code.
      - serious
      - en clears every flip-flop at once and is released through two flip-flops, and the analog enable follows the released signal.
-     - The reset test and the logic testbench are not built yet. The whole-circuit run of calibrate, stop, en low, en high has not been made.
+     - The restart rows (restart_searches, restart_cycles, restart_code, restart_f3db) at tt, from ``signoff sim signoff/rutlaf.toml restart --corner tt --samples 0``: calibrate, stop the clock, en low for 100 us and high, a clock stop inside an integration window followed by en low and high, and a 15 us en pulse in the first trial. Four searches end, each within 76 cycles of its en rise, at the first search's code. The reset test and the logic testbench are not built yet.
    * - R8
      - The ADC's sampling kick rings with a 108 us decay, not 20 us.
      - serious
      - The datasheet must state the tail and ask the ADC to keep its last sample.
-     - The run with a switched 2 pF sampler has not been made, and the datasheet is not written (see C1).
+     - The sampled_response row at tt, ss_cold and ff_hot (see C1). The datasheet is not written yet, and the sampler was not run with a reset variant of the ADC that empties its capacitor before each window.
    * - R9
      - Three 16-sample rows at three corners would take 33 min of CI.
      - none
@@ -76,8 +76,8 @@ Second reading
    * - C1
      - An ADC that samples at 40 kS/s with a 2 us track window shares the 6 pF of node 5 with its 2 pF capacitor, which keeps the previous sample. At 8 kHz that loses about 1.7 dB against the 0.5 dB ripple limit, while the testbenches' fixed 2 pF hides it.
      - serious
-     - Confirmed and open. At 40 kS/s with a 2 us window the sampled gain at 8 kHz is 1.33 dB below that with a fixed 2 pF, at tt. The ADC's sample rate and least track time must be stated, ripple and cutoff held on a switched 2 pF sampler, and node 5 buffered or the window lengthened.
-     - ``benches/blocks/run core_sampler tt``. The fix is not built, and the case stands on the list of open items.
+     - Confirmed: at 40 kS/s with a 2 us window the first core's sampled gain at 8 kHz was 1.33 dB below that with a fixed 2 pF, at tt. Fixed: a unity-gain buffer of 0.93 uW at tt now drives vout, C5 is an 8 pF unit like C1 to C4, and the README's port table states the ADC's rate (40 kS/s at most) and least track window (2 us). The sampled gain now lies within 0.02 dB of the fixed-load gain.
+     - The sampled_response row (sampler.droop_db: +0.012, +0.016 and +0.017 dB at tt, ss_cold and ff_hot, ``signoff sim signoff/rutlaf.toml sampler --corner CORNER --samples 0``) and the buffer_phase_margin row at every corner.
    * - C2
      - Two series triode devices, each gated by one input, only scale the plain pair's curve in weak inversion, so HD3 at 25 mV peak is about -39 dB.
      - serious

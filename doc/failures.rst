@@ -129,6 +129,15 @@ Operating point before the logic runs
 Operating point at reltol 1e-4 (open)
    With the sign-off's reltol of 1e-4, the powered-down operating point still falls back to the transient operating point at tt and ss_cold, although every node has a DC path. At reltol 1e-3 gmin stepping converges at ss_cold, with every held node at the rail, and 1 TOhm on every node does not help at 1e-4, so this is a tolerance limit of the solver and not a floating node. The fallback's 10 us transient starts from the same powered-down state, and en rises only at 20 us.
 
+Held-code operating point at vcm near 15 mV
+   At ss, 1.08 V and 0 C with bcs passives (a crossing), the cal testbench calibrated in 76 cycles to code 19, but the operating point of the held-code AC run failed at reltol 1e-4 in Newton, gmin stepping and source stepping. The 10 us transient fallback then stopped with vcm at 15 mV and vout at 10 mV, far from settled, and the cutoff read 29 Hz. Two of the 16 mismatch samples at tt (samples 8 and 10) read 3524 Hz and 3323 Hz with vout 0.51 V off for the same reason. A nodeset on vcm and vout did not help, a 2 ms transient fallback with a 2 us step stopped with a timestep too small, and reltol 1e-3 converged in Newton with vcm at 0.5987 V. The held-code parts of the cal, noise, restart and drift testbenches now solve their operating point at reltol 1e-3 (the calibration transient keeps 1e-4). At tt that moves the cutoff from 9928.11 Hz to 9927.87 Hz with the core extracted (run with copies of cal.sp that hold code 31, not kept in the project).
+
+Sparse pivoting with eight replica cells
+   With the eight-cell replica the cal testbench ran far slower than with one cell. At Sparse's default relative pivot threshold of 1e-3, Newton needed about 24 iterations a time point, and at pivrel=0.5 it needs about two, so the sign-off configuration sets pivrel=0.5. The cal run at tt still takes about 6.5 minutes on one core, above the 4 minutes aimed at.
+
+Slow vcm start-up with eight replica cells (open)
+   With az high each replica cell connects its gp node (Cs and Ca, 4.1 pF) to vcm, so the eight cells load vcm with about 33 pF next to its 15 pF of decoupling. The start-up testbench now settles vcm to 1 mV in 381 us at tt and 330 us to 457 us at the crossings ss_hot, ff_cold and ff_hot_wcs, against 244 us of reset before the first trial. With az held low vcm settles in 146 us to 162 us. Calibration still meets every row at tt and at those crossings (cal.sp there: 10250, 9877 and 10030 Hz, 76 cycles), so the wait is not yet shown to move a code, but the budget is broken and the case stands on the list of open items. A faster vcm_ref or a first auto-zero that starts before vcm is released are the two ways to mend it.
+
 Calibration two codes low from a kick on vcm
    The first replica returned Ci's top plate to vcm at the start of every reset, so each trial pushed Ci vthr (3.2 pC) into vcm, and a charge-balance capacitor on vcm did not keep the error out of the auto-zero. Calibration picked code 27 at tt and the cutoff was 9431 Hz. Ci is now emptied during az and charged to vthr only after it, the comparator compares the ramp with vthr, and the reset draws nothing from vcm.
 

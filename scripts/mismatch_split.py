@@ -26,6 +26,7 @@ CELLS_KEY = "kit cells"
 # The OTA's transistors, drawn once in ota_bare and wrapped with its wiring in ota
 OTA_CELLS = ("ota", "ota_bare")
 PARALLEL = 3
+PARALLEL_MOST = 8
 
 # signoff's fixed samples 1 to 8, the first eight of the 16 that the f3db_mismatch row runs
 SAMPLES = [f"sample {number}" for number in range(1, 9)]
@@ -360,7 +361,7 @@ def main():
     parser = argparse.ArgumentParser(description="Split the calibrated cutoff's mismatch spread by block.")
     parser.add_argument("--out", default="build/mismatch", help="folder for the copies and runs (emptied first)")
     parser.add_argument("--blocks", default=",".join(BLOCKS), help="blocks to run, with commas between them")
-    parser.add_argument("--parallel", type=int, default=PARALLEL, choices=range(1, PARALLEL + 1), help="simulations at once")
+    parser.add_argument("--parallel", type=int, default=PARALLEL, choices=range(1, PARALLEL_MOST + 1), help="simulations at once")
     args = parser.parse_args()
 
     names = args.blocks.split(",")

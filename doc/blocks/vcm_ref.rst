@@ -10,7 +10,7 @@ A PMOS pair compares vthr (XP1) with the divider tap on fb (XP2). The tail XPT c
 
 The output side of the NMOS mirror is three quarters of the input side (XN2 against XN1, 9 : 12). At zero input the amplifier therefore sources 18.8 nA into vcm, inside the spread of the divider current over sheet resistance and temperature (11 to 22 nA at 0.6 V), and placed so that the error is balanced between ss_cold and ff_hot. What is left of the spread sets the systematic error of vcm, at most 5.4 mV. The loop gain is only about 30 dB with the divider as the load, so with an equal mirror vcm would sit 13 mV low at tt and 21 mV low at ff_hot.
 
-The divider is three equal rhigh segments of 13.3 MOhm (40 MOhm, 15 nA at tt), with the tap above two of them. XC1 and XC2 (4 pF) bypass the top segment and XC3 bypasses the bottom two, so that the tap is 2/3 of vcm at every frequency and the divider noise is filtered. XC3 is 0.48 pF short of the ratio because the rhigh segments and the XP2 gate already load the tap by that much. XC4 (15 pF) decouples vcm and sets the dominant pole there, so that the loop crosses unity near 10 kHz with only the core's inputs on vcm. The replica adds its gp node (Cs and Ca, 4.1 pF) only while az is high, which lowers the crossing and adds margin.
+The divider is three equal rhigh segments of 13.3 MOhm (40 MOhm, 15 nA at tt), with the tap above two of them. XC1 and XC2 (4 pF) bypass the top segment and XC3 bypasses the bottom two, so that the tap is 2/3 of vcm at every frequency and the divider noise is filtered. XC3 is 0.48 pF short of the ratio because the rhigh segments and the XP2 gate already load the tap by that much. XC4 and XC5, two MIM units of 7.5 pF (one MIM device may cover 5625 um2 at most), decouple vcm with 15 pF and sets the dominant pole there, so that the loop crosses unity near 10 kHz with only the core's inputs on vcm. The replica adds its gp node (Cs and Ca, 4.1 pF) only while az is high, which lowers the crossing and adds margin.
 
 Ports
 -----
