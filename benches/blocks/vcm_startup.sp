@@ -9,10 +9,11 @@ Rutlaf vcm_ref start-up from enable
 * Enable at 20 us, with vcm starting at 0 V
 .param ten=20u edge=1n period={1/32768}
 
-* Raise az 2.5 periods after en
-* cal_sar raises az on the falling clock edge after run, 1.5 to 2.5 periods after en. A discharged
-* gp then takes about 0.1 V off vcm. At 1.5 periods the settling moved by less than 5 us at ss_hot and tt_cold_smallcap.
-.param reset_load=1 taz={ten+2.5*period}
+* Hold az high from the start
+* cal_sar sets az while en is low and keeps it high through the eight-period start-up wait,
+* so the replica's gp nodes (eight cells of 4.1 pF) sit on vcm from power-up and vcm_ref
+* charges them with its own decoupling from 0 V.
+.param reset_load=1
 
 * Feed the supply, the reference and the threshold
 vsupply vdd 0 {vdd}
@@ -52,9 +53,9 @@ cload vcm 0 300f
 xwire vcm 0 cparasitic c=60f
 
 * Drive the replica's phases, az then held high as in the start-up wait
-vaz_source az_source 0 pwl(0 0 {taz} 0 {taz+edge} {reset_load*vdd})
+vaz_source az_source 0 {reset_load*vdd}
 raz az_source az 1k
-vazb_source azb_source 0 pwl(0 {vdd} {taz} {vdd} {taz+edge} {vdd-reset_load*vdd})
+vazb_source azb_source 0 {vdd-reset_load*vdd}
 razb azb_source azb 1k
 rintg 0 intg 1k
 rintgb high intgb 1k
@@ -86,9 +87,9 @@ xl_t5 ib_t5 0 diode_load
 vsupply_buf vdd_buf 0 {vdd}
 xl_buf ib_buf ib_buf vdd_buf vdd_buf sg13_lv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* Start the replica discharged and its hold latch cleared, as at power-up
-* A discharged gp takes the most charge from vcm when az rises. The replica's other nodes are
-* set as well because with en low they float, and the operating point fails at ss_cold without them.
+* Start from power-up: every node at 0 V (uic) with the supply on and en low for 20 us
+* A discharged gp takes the most charge from vcm. An operating point with en low is not solved,
+* because the replica's nodes float then and at ss_cold Newton, gmin and source stepping all fail.
 .ic v(vcm)=0 v(tap)=0 v(ramp)=0
 + v(xreplica.xcell1.gp)=0 v(xreplica.gm1)=0 v(xreplica.xcell1.amp)=0 v(xreplica.xcell1.tz)=0 v(xreplica.xcell1.run)=0
 + v(xreplica.xcell2.gp)=0 v(xreplica.gm2)=0 v(xreplica.xcell2.amp)=0 v(xreplica.xcell2.tz)=0 v(xreplica.xcell2.run)=0
@@ -103,8 +104,8 @@ xl_buf ib_buf ib_buf vdd_buf vdd_buf sg13_lv_pmos w=4u l=4u ng=1 as=1.36p ad=1.3
 .option method=gear reltol=1e-4
 
 .control
-echo "vcm_startup: enable at 20 us, replica in az from 96 us, running 1 ms"
-tran 0.1u 1000u 0 0.5u
+echo "vcm_startup: enable at 20 us, replica in az throughout, running 1 ms"
+tran 0.1u 1000u 0 0.5u uic
 
 * Time the settling to 1 mV of the final level, from en rising
 let final = mean(v(vcm) * (time gt 990e-6)) / mean(time gt 990e-6)
@@ -120,7 +121,7 @@ echo "vcm_final_offset_mv = $&offset"
 alterparam reset_load = 0
 reset
 echo "vcm_startup: enable at 20 us, az low, vcm lightly loaded"
-tran 0.1u 1000u 0 0.5u
+tran 0.1u 1000u 0 0.5u uic
 let final = mean(v(vcm) * (time gt 990e-6)) / mean(time gt 990e-6)
 let outside = abs(v(vcm) - final) gt 1e-3
 let settle = 1e6 * (vecmax(time * outside) - 20e-6)
