@@ -135,8 +135,8 @@ Held-code operating point at vcm near 15 mV
 Sparse pivoting with eight replica cells
    With the eight-cell replica the cal testbench ran far slower than with one cell. At Sparse's default relative pivot threshold of 1e-3, Newton needed about 24 iterations a time point, and at pivrel=0.5 it needs about two, so the sign-off configuration sets pivrel=0.5. The cal run at tt still takes about 6.5 minutes on one core, above the 4 minutes aimed at.
 
-Slow vcm start-up with eight replica cells (open)
-   With az high each replica cell connects its gp node (Cs and Ca, 4.1 pF) to vcm, so the eight cells load vcm with about 33 pF next to its 15 pF of decoupling. The start-up testbench now settles vcm to 1 mV in 381 us at tt and 330 us to 457 us at the crossings ss_hot, ff_cold and ff_hot_wcs, against 244 us of reset before the first trial. With az held low vcm settles in 146 us to 162 us. Calibration still meets every row at tt and at those crossings (cal.sp there: 10250, 9877 and 10030 Hz, 76 cycles), so the wait is not yet shown to move a code, but the budget is broken and the case stands on the list of open items. A faster vcm_ref or a first auto-zero that starts before vcm is released are the two ways to mend it.
+Slow vcm start-up with eight replica cells
+   With az high each replica cell connects its gp node (Cs and Ca, 4.1 pF) to vcm, and cal_sar holds az high while en is low and through its start-up wait, so from power-up vcm_ref charges about 33 pF of gp next to its 15 pF of decoupling. With a 150 nA tail the start-up testbench settled vcm to 1 mV in 371 us at tt (330 us to 457 us at ss_hot, ff_cold and ff_hot_wcs), against 244 us of wait before the first trial. An earlier note here said az rose 1.5 to 2.5 periods after en; that was wrong, and the testbench raised az late, which hid part of the load. The tail is now 450 nA (eighteen units of the 25 nA bias), with the mirror at 12 : 13 to keep the divider's share, and the testbench holds az high and starts every node at 0 V. vcm settles in 129 us to 192 us at the seven corners, and the power of vcm_ref, bias and divider rose from 0.21 uW to 0.57 uW at tt.
 
 Calibration two codes low from a kick on vcm
    The first replica returned Ci's top plate to vcm at the start of every reset, so each trial pushed Ci vthr (3.2 pC) into vcm, and a charge-balance capacitor on vcm did not keep the error out of the auto-zero. Calibration picked code 27 at tt and the cutoff was 9431 Hz. Ci is now emptied during az and charged to vthr only after it, the comparator compares the ramp with vthr, and the reset draws nothing from vcm.

@@ -1,0 +1,40 @@
+Cutoff drift after calibration
+==============================
+
+Calibration sets the tuning code once, at the temperature and supply of the start-up. The code is then held while the filter runs, and every G follows the bias current, which is ratioed from iref, and the MOS devices' own change with temperature and supply. This page records how far the cutoff moves from its calibrated value, so that you know when to calibrate again.
+
+How it was run
+--------------
+
+Run from the project root::
+
+    make drift
+
+which extracts the core (``signoff extract signoff/core.toml core``) and runs ``benches/blocks/run benches/drift.sp tt --extracted``. The testbench calibrates the whole circuit at tt (1.2 V, 27 C) with cal_sar co-simulated in Icarus, reads the final code, holds it with sources on the code lines, and runs the AC response five times: at 27 C and 1.2 V, at 0 C and at 70 C with 1.2 V, and at 1.08 V and 1.32 V at 27 C. iref is a constant 100 nA from the bench in every run, vin comes through 10 kOhm and vout carries 2 pF. The core is the extracted layout (build/extracted/core.spice); every other block is its schematic with junction areas and estimated wire loads. Only the temperature and the supply change between the five AC runs: the process stays at tt and the passives at typical.
+
+Results
+-------
+
+Calibrated code 31 (drift_code).
+
+============================  ==========  ==========================
+Condition, code 31 held       f3db (Hz)   Change from 27 C, 1.2 V
+============================  ==========  ==========================
+27 C, 1.2 V (nominal)         9923.8      0
+0 C, 1.2 V (cold)             10769.5     +8.5%
+70 C, 1.2 V (hot)             8858.7      -10.7%
+27 C, 1.08 V (low supply)     10211.9     +2.9%
+27 C, 1.32 V (high supply)    9662.1      -2.6%
+============================  ==========  ==========================
+
+The cutoff falls with temperature by 0.31% per kelvin below 27 C and 0.25% per kelvin above it, about 0.27% per kelvin over 0 C to 70 C. In weak inversion G is the tail current over n Ut, and Ut grows with absolute temperature while the held current does not. It falls with supply by about 2.3% per 100 mV, because the uncascoded PMOS load mirrors see vdd less 0.6 V across them.
+
+Recalibration rule
+------------------
+
+Calibrate again (en low, then high, with clk running until done) whenever the temperature has moved by more than 10 K, or the supply by more than 100 mV, since the last calibration. Either change moves the cutoff by about 3% at most, which with the calibration's own spread keeps it within the specification's 9.5 kHz to 10.5 kHz. A change of 15 K to 18 K alone takes the nominal part outside it.
+
+Not run
+-------
+
+The drift was run at tt only, with no mismatch sample, and with a constant iref. A real iref that follows temperature changes the figures by its own coefficient. The temperature and the supply were not changed together. The replica, bias block, vcm_ref, comparator and buffer are not drawn, so only the core is extracted.
