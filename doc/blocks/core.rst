@@ -47,29 +47,37 @@ The core is drawn (see Layout), so its schematic carries no estimated wire load.
 Results
 -------
 
-The testbenches feed vin from 0.6 V through 10 kOhm, hold vcm with a 0.6 V source, load vout with 2 pF and feed each ``ib`` pin from an ideal current source at its unit count of 3.125 nA. core_ac scales all ten currents together to 90%, 100% and 110%. The gain is taken at 1 Hz, f3db where the gain falls 3 dB below it, the ripple as the greatest minus the least gain from 1 Hz to 8 kHz, and the attenuation as the gain at 1 Hz minus the gain at 30 kHz. All figures come from the schematic, with junction areas and estimated wire loads, and every command is run from the project root.
+The testbenches feed vin from 0.6 V through 10 kOhm, hold vcm with a 0.6 V source, load vout with 2 pF and feed each ``ib`` pin from an ideal current source at its unit count of 3.125 nA. core_ac scales all ten currents together to 90%, 100% and 110%. The gain is taken at 1 Hz, f3db where the gain falls 3 dB below it, the ripple as the greatest minus the least gain from 1 Hz to 8 kHz, and the attenuation as the gain at 1 Hz minus the gain at 30 kHz. A figure marked schematic comes from the netlists with junction areas (and, as said above, no estimated wire load on the core). A figure marked extracted comes from the same testbench with the core's extracted layout (build/extracted/core.spice, written by ``signoff extract signoff/core.toml core``) in place of the core's schematic. Every command is run from the project root.
 
-=================  ========  ======  ======  ===========  ======  ======  ==================================
-Corner             Gain      f3db    Ripple  Atten 30k    f3db    f3db    Command
-                   (dB)      (Hz)    (dB)    (dB)         90%     110%
-=================  ========  ======  ======  ===========  ======  ======  ==================================
-tt                 -6.073    10104   0.095   59.5         9109    11094   ``benches/blocks/run core_ac tt``
-ss_cold            -6.084    10209   0.202   58.5         9215    11197   ``benches/blocks/run core_ac ss_cold``
-ff_hot             -6.068    9853    0.304   61.2         8885    10820   ``benches/blocks/run core_ac ff_hot``
-ss_hot             -6.087    8331    1.502   67.9         7515    9142    ``benches/blocks/run core_ac ss_hot``
-ff_cold            -6.066    12005   0.123   51.9         10814   13192   ``benches/blocks/run core_ac ff_cold``
-tt_cold_smallcap   -6.073    12206   0.106   51.1         11004   13402   ``benches/blocks/run core_ac tt_cold_smallcap``
-tt_hot_largecap    -6.075    8152    2.241   69.0         7352    8950    ``benches/blocks/run core_ac tt_hot_largecap``
-=================  ========  ======  ======  ===========  ======  ======  ==================================
+==================  ==========  ========  ========  ========  ===========  ========  ========  ==========================================================
+Corner              Source      Gain      f3db      Ripple    Atten 30k    f3db      f3db      Command
+                                (dB)      (Hz)      (dB)      (dB)         90%       110%
+==================  ==========  ========  ========  ========  ===========  ========  ========  ==========================================================
+tt                  schematic   -6.073    10139     0.113     59.3         9141      11132     ``benches/blocks/run core_ac tt``
+                    extracted   -6.073    10015     0.185     60.3         9027      10999     ``benches/blocks/run core_ac tt --extracted``
+ss_cold             schematic   -6.084    10238     0.240     58.6         9241      11228     ``benches/blocks/run core_ac ss_cold``
+                    extracted   -6.084    10132     0.150     59.5         9142      11115     ``benches/blocks/run core_ac ss_cold --extracted``
+ff_hot              schematic   -6.068    9899      0.269     60.8         8927      10870     ``benches/blocks/run core_ac ff_hot``
+                    extracted   -6.066    9761      0.459     61.6         8800      10720     ``benches/blocks/run core_ac ff_hot --extracted``
+ss_hot              schematic   -6.087    8354      1.418     68.0         7537      9167      ``benches/blocks/run core_ac ss_hot``
+                    extracted   -6.087    8264      1.750     68.5         7453      9071      ``benches/blocks/run core_ac ss_hot --extracted``
+ff_cold             schematic   -6.066    12058     0.115     51.5         10864     13249     ``benches/blocks/run core_ac ff_cold``
+                    extracted   -6.065    11890     0.148     52.6         10709     13067     ``benches/blocks/run core_ac ff_cold --extracted``
+tt_cold_smallcap    schematic   -6.073    12259     0.097     50.7         11053     13461     ``benches/blocks/run core_ac tt_cold_smallcap``
+                    extracted   -6.073    12092     0.129     51.7         10898     13281     ``benches/blocks/run core_ac tt_cold_smallcap --extracted``
+tt_hot_largecap     schematic   -6.075    8176      2.092     69.0         7373      8976      ``benches/blocks/run core_ac tt_hot_largecap``
+                    extracted   -6.075    8085      2.659     69.5         7290      8878      ``benches/blocks/run core_ac tt_hot_largecap --extracted``
+==================  ==========  ========  ========  ========  ===========  ========  ========  ==========================================================
 
-The cutoff is proportional to the tail current within 0.4% over 90% to 110% (9109 / 0.9 = 10121 Hz and 11094 / 1.1 = 10086 Hz at tt), so you can set the calibration ratio from the tt row. At the centre code the cutoff is 1.0% high at tt. G is 2.8% above 386.3 nS there (10.59 /V against 10.30 /V), and the node parasitics, the rppd zero and the finite A0 lower the cutoff by the remaining 1.8%.
+The cutoff is proportional to the tail current within 0.4% over 90% to 110% (9141 / 0.9 = 10157 Hz and 11132 / 1.1 = 10120 Hz at tt on the schematic), so you can set the calibration ratio from the tt row. At the centre code the cutoff is 1.4% high at tt on the schematic and 0.2% high with the core extracted, whose drawn wiring adds capacitance to the five nodes and lowers the cutoff by 1.1% to 1.7% at every corner. G is 2.8% above 386.3 nS at tt (10.59 /V against 10.30 /V), and on the schematic the node parasitics, the rppd zero and the finite A0 lower the cutoff by the remaining 1.4%.
 
-The ripple of ss_hot and tt_hot_largecap is not a ripple. Their cutoff lies near 8 kHz before calibration, so the roll-off falls inside the measured band. With the currents raised until f3db is near 10 kHz, a copy of core_ac gives 0.19 dB (ss_hot, 125%) and 0.14 dB (tt_hot_largecap, 125%). With the currents lowered to 82%, it gives 0.27 dB at ff_cold and 0.17 dB at tt_cold_smallcap. That copy differs only in its scale factors and is not kept in the project.
+The ripple of ss_hot and tt_hot_largecap is not a ripple. Their cutoff lies near 8 kHz before calibration, so the roll-off falls inside the measured band, and the same holds in part for ff_hot extracted (9761 Hz). The whole-circuit ripple row is taken after calibration. On the first core (C5 of 6 pF), with the currents raised until f3db was near 10 kHz, a copy of core_ac gave 0.19 dB (ss_hot, 125%) and 0.14 dB (tt_hot_largecap, 125%). With the currents lowered to 82%, it gave 0.27 dB at ff_cold and 0.17 dB at tt_cold_smallcap. That copy differs only in its scale factors and is not kept in the project.
 
 ==============================================  ==========  ======  =====================================
 Figure                                          Value       Corner  Command
 ==============================================  ==========  ======  =====================================
-Output noise, 100 Hz to 20 kHz (core_noise_uv)  171.7 uV    tt      ``benches/blocks/run core_noise tt``
+Output noise, 100 Hz to 20 kHz (core_noise_uv)  171.5 uV    tt      ``benches/blocks/run core_noise tt``
+Output noise, extracted core                    172.0 uV    tt      ``benches/blocks/run core_noise tt --extracted``
 Supply power at the centre code                 1.154 uW    tt      ``benches/blocks/run core_noise tt``
 (core_power_uw)
 ==============================================  ==========  ======  =====================================
@@ -84,4 +92,4 @@ Node 5 does not drive the ADC. An ADC that samples node 5 directly shares its ch
 Not run
 -------
 
-The core has no transient testbench of its own. It was not simulated with mismatch, with the real bias block or after extraction, and its noise was taken at tt only. Its THD belongs to the whole-circuit testbench and was not run here.
+The core has no transient testbench of its own. It was not simulated with mismatch or with the real bias block here; the whole-circuit testbenches do both. Its noise was taken at tt only, on the schematic and extracted. Its THD belongs to the whole-circuit testbench and was not run here.
