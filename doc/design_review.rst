@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design started, and a second reading of the plan and the specification found five more cases. Each row below gives the failing case as it was found, its severity, what the design does about it, and the testbench or run that covers it. A run that has not been made yet is marked so. Figures are from the schematic.
+The plan was reviewed before design started (findings R1 to R9), a second reading of the plan and the specification found five more cases (C1 to C5), and the second review of the first circuit and the plan's second revision found twelve (D1 to D6 and P1 to P6). Each row below gives the failing case as it was found, its severity, what the design does about it, and the testbench or run that covers it. A run that has not been made yet is marked so. Figures are from the schematic.
 
 Findings R1 to R9
 -----------------
@@ -86,8 +86,8 @@ Second reading
    * - C3
      - The first trial starts as the analog blocks power up, so vcm and Ci are not ready and bit 5 can be kept wrongly.
      - serious
-     - The logic holds the replica in reset for eight periods after release before the first trial. vcm settles within 1 mV in 199 us at the slowest of seven corners, within the 244 us of that reset, and enable to done takes 76 cycles.
-     - ``benches/blocks/run vcm_startup CORNER`` and the cal_cycles row.
+     - The logic holds the replica in reset for eight periods after release before the first trial. With the replica's eight gp nodes (33 pF) on vcm from power-up, vcm_ref's tail is 450 nA, so vcm settles within 1 mV in 192 us at the slowest of seven corners, within the 244 us of that reset, and enable to done takes 76 cycles. With a 150 nA tail it took 371 us at tt and calibration ignored the replica in mismatch (see doc/failures.rst).
+     - ``benches/blocks/run vcm_startup CORNER`` (from power-up with az high, 129 us to 192 us at seven corners) and the cal_cycles row.
    * - C4
      - The sign-off corners pair cold with the large MIM and hot with the small MIM, so every corner needs a code near 32 and the cutoff rows barely test calibration.
      - serious
@@ -98,3 +98,76 @@ Second reading
      - serious
      - Confirmed in the first whole-circuit runs, where returning Ci to vcm in reset kicked vcm and calibration settled two codes low. During az Ci is now emptied and disconnected from the OTA, which auto-zeroes with only the 4 pF on its input as load. When az falls, a short window charges the top plate to vthr, which is also the comparator's reference.
      - ``benches/blocks/run replica_trial CORNER`` at tt, ss_cold and ff_hot, and the f3db row.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - At ff, 1.32 V and 0 C the circuit had no DC operating point with en low, because the filter nodes, vout and the replica's inputs and plates connect only through off devices.
+     - serious
+     - Every node that would float with en low is held to vdd by a 0.15u/10u PMOS, and the logic holds az high while powered down. ff_cold (ff, 1.32 V, 0 C, bcs passives) is one of the sign-off configuration's corners, and every row of signoff/rutlaf.toml runs there.
+     - Every row at ff_cold in ``signoff run signoff/rutlaf.toml`` (CI).
+   * - D2
+     - With the code held after calibration the cutoff falls about 0.29% per kelvin, so 5% is lost after about 15 K.
+     - serious for the product
+     - doc/drift.rst records the drift of the drawn core and a recalibration rule (after 10 K or 100 mV). The datasheet, which will carry the rule to you, is not written yet.
+     - ``make drift`` (extracted core, code 31 at tt): 10770 Hz at 0 C, 9924 Hz at 27 C, 8859 Hz at 70 C.
+   * - D3
+     - G moves 5.8% from 1.08 V to 1.32 V at a held code, because the PMOS load mirrors are not cascoded.
+     - moderate
+     - The drift record gives the cutoff against supply at the held code: +2.9% at 1.08 V and -2.6% at 1.32 V.
+     - ``make drift``.
+   * - D4
+     - vcm_ref's 15 pF decoupling was one MIM device of 9990 um2, above the 5625 um2 that one device may cover.
+     - moderate
+     - Two units of 7.5 pF (XC4 and XC5, 5000 um2 each).
+     - The vcm_loop row at every corner. vcm_ref is not drawn, so no DRC has checked it.
+   * - D5
+     - A clock that stops during calibration stretches one integration window and leaves a wrong code with done on time.
+     - moderate
+     - A restart (en low, then high) clears the logic at once and searches again. The datasheet, not written yet, will require clk to run from en to done.
+     - The restart rows at tt (``signoff sim signoff/rutlaf.toml restart --corner tt --samples 0``), whose sequence includes a clock stop inside an integration window followed by en low and high.
+   * - D6
+     - Power-on with en tied high never clears the logic, because en low is its only reset.
+     - moderate
+     - The port table of the README asks for en low while vdd rises. The reset test and the datasheet are not built yet and stand in signoff/pending.
+     - Not covered yet: the logic_reset bench is not built.
+   * - P1
+     - The revision's mismatch budget left out about 2.2% of the first circuit's 3.2%.
+     - serious
+     - The split (``make mismatch-split``) found the replica's own OTA to be the missing share. The replica is now eight cells, each with its own OTA, Ci and step, on joined top plates. doc/mismatch.rst records the split before and after.
+     - The f3db_mismatch row: 3 of 16 samples outside with one cell (sigma 324 Hz), 2 of 16 with eight cells and a vcm_ref too slow for the start-up wait (sigma 260 Hz), and none with the 450 nA vcm_ref (9614 Hz to 10263 Hz, sigma 202 Hz, 2.0%). The 1.3% aimed at is not reached, and the 2% stretch row misses with 6 samples outside.
+   * - P2
+     - A step attenuated to a / K in a replica of K cells lets each cell's output conductance grow K times against its signal.
+     - serious
+     - Each cell keeps its own unit Ci and its own step of a vstep, so each sees the first circuit's conditions.
+     - ``benches/blocks/run replica_swing CORNER``: the ramp current departs at most 1.65%, 1.92% and 1.74% from its mean over 0.8 V to 0.4 V at tt, ss_cold and ff_hot, with the mean within 0.2% of its value at 0.6 V.
+   * - P3
+     - The replica's and the buffer's phase margins and the core's analog configuration were called locked but were not in the lock.
+     - serious
+     - The lock now holds them. signoff/core.toml signs off the drawn core (DRC, LVS, extraction and the cutoff row with the core extracted).
+     - The replica_loop and buffer_loop rows at every corner, and ``signoff run signoff/core.toml``.
+   * - P4
+     - The buffer needs about 0.9 uW, and everything but the iref branch scales with the code.
+     - minor
+     - The buffer draws 0.93 uW at tt (1.03 uW at the ff corners), 25 nA of ib included. vcm_ref's tail, raised for start-up, adds 0.36 uW.
+     - The power row at tt (2.97 uW in 16-sample run mm16c at nominal).
+   * - P5
+     - The output offset's worst sample was 9.8 mV against 10 mV.
+     - minor (stretch)
+     - The offset_mismatch row is reported as it falls.
+     - The offset_mismatch row: 7.10 mV at most over 16 samples at tt.
+   * - P6
+     - Compression scales with the square of the step, so a step attenuated by K would change it by K squared.
+     - minor
+     - The step is not attenuated with K.
+     - ``benches/blocks/run replica_ramp CORNER`` at tt, ss_cold and ff_hot.

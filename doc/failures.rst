@@ -138,6 +138,9 @@ Sparse pivoting with eight replica cells
 Slow vcm start-up with eight replica cells
    With az high each replica cell connects its gp node (Cs and Ca, 4.1 pF) to vcm, and cal_sar holds az high while en is low and through its start-up wait, so from power-up vcm_ref charges about 33 pF of gp next to its 15 pF of decoupling. With a 150 nA tail the start-up testbench settled vcm to 1 mV in 371 us at tt (330 us to 457 us at ss_hot, ff_cold and ff_hot_wcs), against 244 us of wait before the first trial. An earlier note here said az rose 1.5 to 2.5 periods after en; that was wrong, and the testbench raised az late, which hid part of the load. The tail is now 450 nA (eighteen units of the 25 nA bias), with the mirror at 12 : 13 to keep the divider's share, and the testbench holds az high and starts every node at 0 V. vcm settles in 129 us to 192 us at the seven corners, and the power of vcm_ref, bias and divider rose from 0.21 uW to 0.57 uW at tt.
 
+Calibration blind to mismatch while vcm still settled
+   With the 150 nA tail of vcm_ref, 16 mismatch samples of the cal testbench at tt ended at code 32 in 12 of them, and the calibrated cutoff spread 2.6% (9780 Hz to 10681 Hz, two samples outside 9.5 to 10.5 kHz), more than the split's blocks add up to. Samples 5 and 6, 5% and 7% high at code 32, kept code 32. vcm was still moving when the first trials ran (see the slow vcm start-up above), so the first decisions were taken on an auto-zero and a ramp that followed vcm as well as G. The trials were not probed one by one; the cause is read from the change alone: with the 450 nA tail and nothing else changed, the same samples end at codes 29 and 28, and all 16 lie within 9614 Hz to 10263 Hz.
+
 Calibration two codes low from a kick on vcm
    The first replica returned Ci's top plate to vcm at the start of every reset, so each trial pushed Ci vthr (3.2 pC) into vcm, and a charge-balance capacitor on vcm did not keep the error out of the auto-zero. Calibration picked code 27 at tt and the cutoff was 9431 Hz. Ci is now emptied during az and charged to vthr only after it, the comparator compares the ramp with vthr, and the reset draws nothing from vcm.
 

@@ -10,7 +10,7 @@ Run the split from the project root::
 
     make mismatch-split
 
-It takes the cal testbench at tt over samples 1 to 8 of the sign-off (the first eight of the 16 that the f3db_mismatch row runs) and reports one sigma of the calibrated cutoff (cal.f3db_hz) over the mean. It runs once with every block live and once for each block alone. For a block alone it writes copies of every netlist under build/mismatch, in which each kit device (sg13_lv_nmos, sg13_lv_pmos, cap_cmim, rppd, rhigh) carries mm_ok, set to 1 inside the block and 0 everywhere else. The product's netlists are never changed. The logic interface cells (sg13g2_buf_1 and sg13g2_inv_1 in rutlaf) are copied from the PDK under other names so that they take the same flag. Each run goes through ``signoff sim`` with a configuration written beside the copies, which holds one stretch row with no limit on cal.f3db_hz and the sign-off's own corner, models and options. At most three simulations run at once, each on one thread.
+It takes the cal testbench at tt over samples 1 to 8 of the sign-off (the first eight of the 16 that the f3db_mismatch row runs) and reports one sigma of the calibrated cutoff (cal.f3db_hz) over the mean. It runs once with every block live and once for each block alone. For a block alone it writes copies of every netlist under build/mismatch, in which each kit device (sg13_lv_nmos, sg13_lv_pmos, cap_cmim, rppd, rhigh) carries mm_ok, set to 1 inside the block and 0 everywhere else. The product's netlists are never changed. The logic interface cells (sg13g2_buf_1 and sg13g2_inv_1 in rutlaf) are copied from the PDK under other names so that they take the same flag. Each run goes through ``signoff sim`` with a configuration written beside the copies, which holds one stretch row with no limit on cal.f3db_hz and the sign-off's own corner, models and options. Three simulations run at once unless ``--parallel`` asks for up to eight, each on one thread.
 
 Within the core the OTA's devices are split into four groups by name: the load mirrors (XMP), the output mirrors (XMN), the input pair with the triode degeneration (XMIA, XMIB, XMDA, XMDB) and the tails with their reference (XMR, XMT). A fifth group holds the core's own capacitors, resistors and power-down holds. The ``ota`` definition takes one flag a group, so the core and the replica can use the same cell with different live groups.
 
