@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design started (findings R1 to R9), a second reading of the plan and the specification found five more cases (C1 to C5), and the second review of the first circuit and the plan's second revision found twelve (D1 to D6 and P1 to P6). Each row below gives the failing case as it was found, its severity, what the design does about it, and the testbench or run that covers it. A run that has not been made yet is marked so. Figures are from the schematic.
+The plan was reviewed before design started (findings R1 to R9), a second reading of the plan and the specification found five more cases (C1 to C5), and the second review of the first circuit and the plan's second revision found twelve (D1 to D6 and P1 to P6). Each row below gives the failing case as it was found, its severity, what the design does about it, and the testbench or run that covers it. A run that has not been made yet is marked so. Figures are from the schematic unless a row says that the core was extracted.
 
 Findings R1 to R9
 -----------------
@@ -19,7 +19,7 @@ Findings R1 to R9
      - A degeneration gate tied to vcm makes G follow the common mode, about 1.9% per mV, and THD about -17 dB.
      - serious
      - Each triode device is gated by one input. They now sit in parallel, not in series (see C2).
-     - ``benches/blocks/run ota_thd tt`` (HD3 -76 dB at 25 mV peak) and the thd row (``signoff sim signoff/rutlaf.toml thd``). The thd row has run at tt only.
+     - ``benches/blocks/run ota_thd tt`` (HD3 -76 dB at 25 mV peak) and the thd row at every corner of the sign-off (``signoff sim signoff/rutlaf.toml thd --corner CORNER --samples 0``).
    * - R2
      - A 50 mV step on one input reads about 4% low from compression and moves the common mode.
      - serious
@@ -39,7 +39,7 @@ Findings R1 to R9
      - The replica's own offset shifts the calibrated G by 2% per mV.
      - serious
      - The replica is auto-zeroed during each reset.
-     - ``benches/blocks/run replica_offset tt --seed N`` for seeds 1 to 8, and the f3db_mismatch row, which has not been met yet.
+     - ``benches/blocks/run replica_offset tt --seed N`` for seeds 1 to 8, and the f3db_mismatch row, met with all 16 samples inside 9.5 to 10.5 kHz (see P1).
    * - R6
      - With an excess noise factor of 11 to 12 the noise at 5 pF is near the limit.
      - serious
@@ -120,7 +120,7 @@ Second review
      - With the code held after calibration the cutoff falls about 0.29% per kelvin, so 5% is lost after about 15 K.
      - serious for the product
      - doc/drift.rst records the drift of the drawn core and a recalibration rule (after 10 K or 100 mV). The datasheet, which will carry the rule to you, is not written yet.
-     - ``make drift`` (extracted core, code 31 at tt): 10770 Hz at 0 C, 9924 Hz at 27 C, 8859 Hz at 70 C.
+     - ``make drift`` (core extracted, code 31 calibrated at tt): 10770 Hz at 0 C, 9924 Hz at 27 C, 8859 Hz at 70 C.
    * - D3
      - G moves 5.8% from 1.08 V to 1.32 V at a held code, because the PMOS load mirrors are not cascoded.
      - moderate
