@@ -155,3 +155,6 @@ Control-section comparisons
 
 Repeated time points
    ngspice writes a breakpoint as two rows with the same time, and the first measurement code refused such records. Repeated times are now kept once, with their last value.
+
+Timestep too small at ss_hot with the core extracted (open)
+   The crossings' cal testbench at ss_hot (ss, 1.08 V, 70 C, wcs passives) with the core extracted stops at 976.891 us with a timestep too small, in the second trial's decision, so none of its figures is measured. A copy of the deck that saved the comparator's nodes (not kept in the project) stopped at the same instant: the ramp was 7.8 mV below vthr, so the comparator was not near balance, and its latch was flipping (o2 at 0.56 V, the NOR latch's outputs near 0.5 V) when the step collapsed. The same testbench on the schematic at ss_hot (``benches/blocks/run benches/cal.sp ss_hot``, then ``python3 scripts/measure.py cal build/blocks/cal/ss_hot``) calibrates to code 46 in 76 cycles and runs to its end: 10101.5 Hz, ripple 0.22 dB, 59.2 dB at 30 kHz, 2.94 uW. The kit's MOS models are known to stop this way, and the sign-off's gear integration at reltol 1e-4 is already in the deck. Not yet tried: other integration or pivot settings for this one corner, or a smaller maximum step around the strobe.
