@@ -36,43 +36,46 @@ Every figure comes from the schematic at tt, with junction areas and estimated w
      - Eight replica cells
    * - Every block
      - 2.31%
-     - see below
+     - 1.91%
    * - core
      - 1.13%
-     -
+     - 1.27% (seven samples)
    * - replica
      - 1.78%
-     -
+     - 0.57% (seven samples)
    * - bias
      - 0.46%
-     -
+     - 0.30%
+   * - buffer
+     - (not built)
+     - 0.00%
    * - comparator
      - 0.00%
-     -
+     - not rerun
    * - vcm_ref
      - 0.02%
-     -
+     - not rerun
    * - logic interface cells
      - failed in sample 6 (the other seven all 9916 Hz)
-     -
+     - not rerun
    * - Blocks in squares
      - 2.16%
-     -
+     - 1.42% (the blocks run)
    * - core load mirrors
      - 0.78%
-     -
+     - not rerun
    * - core output mirrors
      - 0.29%
-     -
+     - not rerun
    * - core input pair and degeneration
      - 0.83%
-     -
+     - not rerun
    * - core tails
      - 0.54%
-     -
+     - not rerun
    * - core capacitors, resistors and holds
      - 0.01%
-     -
+     - not rerun
    * - Core parts in squares
      - 1.29%
      -
@@ -80,3 +83,11 @@ Every figure comes from the schematic at tt, with junction areas and estimated w
 The first column is the circuit with one replica cell (commit 18825a4), split with ``python3 scripts/mismatch_split.py --parallel 2``, which is what ``make mismatch-split`` runs with two simulations at once instead of three. Its samples ranged from 9649 Hz to 10374 Hz with every block live. The logic interface cells failed at sample 6 with a timestep too small at 641 us, which is a convergence failure of that one run, so the target failed. Their other seven samples all gave 9916 Hz, the same as the nominal code, and their share is read as zero in the sum.
 
 The blocks add up to 2.16% in squares against 2.31% for the whole, and the core's parts to 1.29% against 1.13% for the core. Both agree within the uncertainty of eight samples. The replica was the largest share. Within the core the load mirrors and the input pair are the largest parts, and the tails and output mirrors follow.
+
+The second column is the circuit with eight replica cells and the 450 nA vcm_ref (the circuits of commit 74c3995, which later commits leave as they are), split with ``python3 scripts/mismatch_split.py --out build/mismatch --blocks core,replica,bias,buffer --parallel 5``. The other blocks were not rerun. Their shares were 0.02% or less with one cell; the comparator and the interface cells have not changed since, but vcm_ref has (its tail and mirror), so its share with the new vcm_ref is not known. Its "every block" figure is not from the split but from samples 1 to 8 of the sign-off's own mismatch run, ``signoff sim signoff/rutlaf.toml cal --corner tt --samples 16``, which uses the product's netlists at the same seeds (9614 Hz to 10116 Hz over those eight). In the split, sample 4 of the core and sample 7 of the replica gave no value: ngspice had not finished after the bench's 15 minutes, while the machine ran eight other simulations beside them. Their shares are taken over the seven samples that finished, and the script itself reported the target as failed.
+
+The blocks now add up to 1.42% in squares against 1.91% for the whole. That is at the edge of what eight samples resolve (the whole's sigma has a relative uncertainty of about 27%), and it is not a match to rely on: the 6-bit code rounds each sample to a step of 1.5%, so shares that are each below a step do not add in squares, and the replica's share (one sample in seven moved by one code) says more about where its samples fell against the code boundaries than about its G. The core is now the largest share, as calibration cannot see it. The next step would be larger load mirrors and input pairs in the core, which means drawing the core again.
+
+Over all 16 samples of that run the calibrated cutoff lies within 9614 Hz to 10263 Hz (sigma 202 Hz, 2.04% of the mean 9917 Hz), so the f3db_mismatch row (9.5 kHz to 10.5 kHz) is met. The 1.3% aimed at is not reached, and the 2% stretch row (f3db_2pct_mismatch) misses with 6 of 16 outside 9.8 kHz to 10.2 kHz. The mean sits 0.8% below 10 kHz because the nominal part calibrates to code 31 (9923 Hz), a step below code 32 (10071 Hz).
+
+The DC gain spreads as well (cal.gain_1k_db from -6.99 dB to -5.51 dB, sigma 0.43 dB, against -6.12 dB nominal). The leapfrog's gain at low frequency is set by ratios of different OTAs' G, so the same core mismatch that spreads the cutoff moves it, and calibration, which scales every G together, cannot remove it. The gain rows are judged at the nominal corners only.
