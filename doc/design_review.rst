@@ -145,7 +145,7 @@ Second review
      - The revision's mismatch budget left out about 2.2% of the first circuit's 3.2%.
      - serious
      - The split (``make mismatch-split``) found the replica's own OTA to be the missing share. The replica is now eight cells, each with its own OTA, Ci and step, on joined top plates. doc/mismatch.rst records the split before and after.
-     - The f3db_mismatch row: 3 of 16 samples outside with one cell (sigma 324 Hz), 2 of 16 with eight cells and a vcm_ref too slow for the start-up wait (sigma 260 Hz), and none with the 450 nA vcm_ref (9614 Hz to 10263 Hz, sigma 202 Hz, 2.0%). The 1.3% aimed at is not reached, and the 2% stretch row misses with 6 samples outside.
+     - ``make mismatch-split`` with eight cells: core 1.27%, replica 0.57%, bias 0.30%, buffer 0.00%, against 1.91% for the whole (doc/mismatch.rst). The f3db_mismatch row (``signoff sim signoff/rutlaf.toml cal --corner tt --samples 16``): 3 of 16 samples outside with one cell (sigma 324 Hz), 2 of 16 with eight cells and a vcm_ref too slow for the start-up wait (sigma 260 Hz), and none with the 450 nA vcm_ref (9614 Hz to 10263 Hz, sigma 202 Hz, 2.0%). The 1.3% aimed at is not reached, and the 2% stretch row misses with 6 samples outside.
    * - P2
      - A step attenuated to a / K in a replica of K cells lets each cell's output conductance grow K times against its signal.
      - serious
