@@ -53,10 +53,7 @@ set wr_singlescale
 set wr_vecnames
 
 * Calibrate from en, then hold a 1 kHz tone
-* Start from power-up, every node at 0 V with the supply on and en low for 20 us (uic). With the core
-* extracted at ss_cold, Newton, gmin and source stepping and the transient fallback all fail to find
-* the powered-down operating point, although the same deck finds it as a plain op.
-tran 100n 6.5m 0 2u uic
+tran 100n 6.5m 0 2u
 let supply_current = -i(vsupply)
 let vdd_level = v(vdd)
 wrdata cal_tran.txt v(clk) v(en) v(done) v(vin) v(vout) supply_current vdd_level

@@ -157,7 +157,13 @@ Repeated time points
    ngspice writes a breakpoint as two rows with the same time, and the first measurement code refused such records. Repeated times are now kept once, with their last value.
 
 Timestep too small at ss_hot with the core extracted (open)
-   The crossings' cal testbench at ss_hot (ss, 1.08 V, 70 C, wcs passives) with the core extracted stops at 976.891 us with a timestep too small, in the second trial's decision, so none of its figures is measured. A copy of the deck that saved the comparator's nodes (not kept in the project) stopped at the same instant: the ramp was 7.8 mV below vthr, so the comparator was not near balance, and its latch was flipping (o2 at 0.56 V, the NOR latch's outputs near 0.5 V) when the step collapsed. The same testbench on the schematic at ss_hot (``benches/blocks/run benches/cal.sp ss_hot``, then ``python3 scripts/measure.py cal build/blocks/cal/ss_hot``) calibrates to code 46 in 76 cycles and runs to its end: 10101.5 Hz, ripple 0.22 dB, 59.2 dB at 30 kHz, 2.94 uW. The kit's MOS models are known to stop this way, and the sign-off's gear integration at reltol 1e-4 is already in the deck. Not yet tried: other integration or pivot settings for this one corner, or a smaller maximum step around the strobe.
+   The crossings' cal testbench at ss_hot (ss, 1.08 V, 70 C, wcs passives) with the core extracted, run at commit 9d9394f, stops at 976.891 us with a timestep too small, in the second trial's decision, so none of its figures is measured. A copy of the deck that saved the comparator's nodes (not kept in the project) stopped at the same instant: the ramp was 7.8 mV below vthr, so the comparator was not near balance, and its latch was flipping (o2 at 0.56 V, the NOR latch's outputs near 0.5 V) when the step collapsed. The same testbench on the schematic at ss_hot (``benches/blocks/run benches/cal.sp ss_hot``, then ``python3 scripts/measure.py cal build/blocks/cal/ss_hot``) calibrates to code 46 in 76 cycles and runs to its end: 10101.5 Hz, ripple 0.22 dB, 59.2 dB at 30 kHz, 2.94 uW. The kit's MOS models are known to stop this way, and the sign-off's gear integration at reltol 1e-4 is already in the deck. Not yet tried: other integration or pivot settings for this one corner, or a smaller maximum step around the strobe.
 
-No powered-down operating point at ss_cold with the core extracted
-   With the 450 nA vcm_ref, the core's sign-off (signoff/core.toml, cal testbench with the core extracted) found no operating point at ss_cold: Newton, gmin stepping, source stepping and the transient fallback all failed, and the calibration transient did not start. The same deck found it as a plain op (through the transient fallback, with the hold-switched filter nodes still far from vdd, so not settled either), and with the 150 nA vcm_ref the transient fallback had converged. A pivot threshold of 0.5, more iterations, more stepping, trapezoidal integration and other fallback steps did not help (copies of the deck, not kept). The powered-down state has no fast DC path on the hold-switched nodes, whose 0.15u/10u switches charge 8 pF in hundreds of microseconds. The cal testbench now starts from power-up instead, with every node at 0 V, the supply on and en low for 20 us (uic), as the vcm start-up testbench does; vcm_ref settles within the start-up wait from that state at every corner.
+No powered-down operating point at ss_cold with the core extracted (open)
+   With the 450 nA vcm_ref, the core's sign-off (signoff/core.toml, cal testbench with the core extracted) finds no operating point at ss_cold: Newton, gmin stepping, source stepping and the transient fallback all fail, and the calibration transient does not start. The same deck finds it as a plain op (through the transient fallback, with the hold-switched filter nodes still far from vdd, so not settled either), and with the 150 nA vcm_ref the transient fallback had converged. A pivot threshold of 0.5, more iterations, more stepping, trapezoidal integration and other fallback steps did not help (copies of the deck, not kept). The hold-switched nodes have no fast DC path: their 0.15u/10u switches charge 8 pF in hundreds of microseconds. Starting the cal testbench from power-up (every node at 0 V, uic) calibrated ss_cold (10002.7 Hz, code 31) and left tt unchanged (9923.19 Hz), but at tt_cold_smallcap and ff_cold the Icarus shim then reported a time reversal at 76.3 us and the runs gave no figures, so that start was dropped. The row stands open at ss_cold.
+
+Sampler at ss_cold from an unsettled operating point (open)
+   With the 450 nA vcm_ref, the sampler testbench's held-code tone runs at ss_cold fail to find their operating point in Newton, gmin and source stepping, and after the transient fallback the fixed-load run reads 8 kHz over 1 kHz at -3.14 dB against +0.17 dB at tt, so sampled_response reads -0.74 dB there. The held-code parts of cal, noise, restart and drift solve the same point at reltol 1e-3; the sampler's tone runs have not been given that yet, because a transient at reltol 1e-3 must first be shown to keep the 0.1 dB figure.
+
+Restart testbench past its time-out
+   The restart testbench (11.4 ms of the whole circuit with the eight-cell replica) had not finished after the 20 minutes that the sign-off gave it, beside seven other runs. Its time-out is now 45 minutes; no figure of it has been taken with the 450 nA vcm_ref.
