@@ -157,7 +157,7 @@ Repeated time points
    ngspice writes a breakpoint as two rows with the same time, and the first measurement code refused such records. Repeated times are now kept once, with their last value.
 
 Timestep too small at ss_hot with the core extracted (open)
-   The crossings' cal testbench at ss_hot (ss, 1.08 V, 70 C, wcs passives) with the core extracted, run at commit 9d9394f, stops at 976.891 us with a timestep too small, in the second trial's decision, so none of its figures is measured. A copy of the deck that saved the comparator's nodes (not kept in the project) stopped at the same instant: the ramp was 7.8 mV below vthr, so the comparator was not near balance, and its latch was flipping (o2 at 0.56 V, the NOR latch's outputs near 0.5 V) when the step collapsed. The same testbench on the schematic at ss_hot (``benches/blocks/run benches/cal.sp ss_hot``, then ``python3 scripts/measure.py cal build/blocks/cal/ss_hot``) calibrates to code 46 in 76 cycles and runs to its end: 10101.5 Hz, ripple 0.22 dB, 59.2 dB at 30 kHz, 2.94 uW. The kit's MOS models are known to stop this way, and the sign-off's gear integration at reltol 1e-4 is already in the deck. Not yet tried: other integration or pivot settings for this one corner, or a smaller maximum step around the strobe.
+   The crossings' cal testbench at ss_hot (ss, 1.08 V, 70 C, wcs passives) with the core extracted, run at commit 9d9394f, stops at 976.891 us with a timestep too small, in the second trial's decision, so none of its figures is measured. A copy of the deck that saved the comparator's nodes (not kept in the project) stopped at the same instant: the ramp was 7.8 mV below vthr, so the comparator was not near balance, and its latch was flipping (o2 at 0.56 V, the NOR latch's outputs near 0.5 V) when the step collapsed. The same testbench on the schematic at ss_hot (``benches/blocks/run benches/cal.sp ss_hot``, then ``python3 scripts/measure.py cal build/blocks/cal/ss_hot``) calibrates to code 46 in 76 cycles and runs to its end: 10101.5 Hz, ripple 0.22 dB, 59.2 dB at 30 kHz, 2.94 uW. The kit's MOS models are known to stop this way, and the sign-off's gear integration at reltol 1e-4 is already in the deck. A copy of the testbench that started from power-up (uic, see below) ran to its end at ss_hot with the core extracted (code 46, 10003.5 Hz, ripple 0.13 dB, 60.1 dB at 30 kHz, 76 cycles, by ``benches/blocks/run benches/cal.sp ss_hot --extracted`` and ``python3 scripts/measure.py cal``), which points to the operating point the run starts from rather than to the decision. Not yet tried: other integration or pivot settings for this one corner, or a smaller maximum step around the strobe.
 
 No powered-down operating point at ss_cold with the core extracted (open)
    With the 450 nA vcm_ref, the core's sign-off (signoff/core.toml, cal testbench with the core extracted) finds no operating point at ss_cold: Newton, gmin stepping, source stepping and the transient fallback all fail, and the calibration transient does not start. The same deck finds it as a plain op (through the transient fallback, with the hold-switched filter nodes still far from vdd, so not settled either), and with the 150 nA vcm_ref the transient fallback had converged. A pivot threshold of 0.5, more iterations, more stepping, trapezoidal integration and other fallback steps did not help (copies of the deck, not kept). The hold-switched nodes have no fast DC path: their 0.15u/10u switches charge 8 pF in hundreds of microseconds. Starting the cal testbench from power-up (every node at 0 V, uic) calibrated ss_cold (10002.7 Hz, code 31) and left tt unchanged (9923.19 Hz), but at tt_cold_smallcap and ff_cold the Icarus shim then reported a time reversal at 76.3 us and the runs gave no figures, so that start was dropped. The row stands open at ss_cold.
