@@ -59,7 +59,7 @@ Findings R1 to R9
      - Three 16-sample rows at three corners would take 33 min of CI.
      - none
      - Sample rows run at the typical corner only.
-     - A whole run of .ci/run on a clean clone took 11.6 minutes on 8 cores, of which the sign-off took 694 s, with five corners and 16 samples at tt.
+     - A whole run of .ci/run on a clean clone of commit febd008 took about 57 minutes on 8 cores: 511 s for the core's sign-off and 2834 s for the filter's, with six corners and 16 samples at tt. That is above the 30 minutes aimed at, because each cal run of the whole circuit with the eight-cell replica takes 6.5 minutes alone on one core and up to about 15 minutes beside seven others. The first circuit's run took 11.6 minutes.
 
 Second reading
 --------------
@@ -160,7 +160,7 @@ Second review
      - The buffer needs about 0.9 uW, and everything but the iref branch scales with the code.
      - minor
      - The buffer draws 0.93 uW at tt (1.03 uW at the ff corners), 25 nA of ib included. vcm_ref's tail, raised for start-up, adds 0.36 uW.
-     - The power row at tt (2.97 uW in 16-sample run mm16c at nominal).
+     - The power row at tt: 2.97 uW (3.52 uW at ff_hot, where no row judges it), from the sign-off run inside .ci/run at commit ff8ba0a.
    * - P5
      - The output offset's worst sample was 9.8 mV against 10 mV.
      - minor (stretch)
