@@ -49,7 +49,7 @@ Findings R1 to R9
      - A synchronised en is never seen once the clock stops, and a short en pulse can leave a stale code.
      - serious
      - en clears every flip-flop at once and is released through two flip-flops, and the analog enable follows the released signal.
-     - The restart rows (restart_searches, restart_cycles, restart_code, restart_f3db) at tt, from ``signoff sim signoff/rutlaf.toml restart --corner tt --samples 0``: calibrate, stop the clock, en low for 100 us and high, a clock stop inside an integration window followed by en low and high, and a 15 us en pulse in the first trial. Four searches end, each within 76 cycles of its en rise, at the first search's code. The reset test and the logic testbench are not built yet.
+     - The restart rows (restart_searches, restart_cycles, restart_code, restart_f3db) at tt, from ``signoff sim signoff/rutlaf.toml restart --corner tt --samples 0``: calibrate, stop the clock, en low for 100 us and high, a clock stop inside an integration window followed by en low and high, and a 15 us en pulse in the first trial. Four searches ended, each within 76 cycles of its en rise, at the first search's code, with the 150 nA vcm_ref; with the 450 nA vcm_ref the run had not finished within its 20-minute time-out in CI, so no figure of it is taken yet (the time-out is now 45 minutes). The reset test and the logic testbench are not built yet.
    * - R8
      - The ADC's sampling kick rings with a 108 us decay, not 20 us.
      - serious
@@ -76,8 +76,8 @@ Second reading
    * - C1
      - An ADC that samples at 40 kS/s with a 2 us track window shares the 6 pF of node 5 with its 2 pF capacitor, which keeps the previous sample. At 8 kHz that loses about 1.7 dB against the 0.5 dB ripple limit, while the testbenches' fixed 2 pF hides it.
      - serious
-     - Confirmed: at 40 kS/s with a 2 us window the first core's sampled gain at 8 kHz was 1.33 dB below that with a fixed 2 pF, at tt. Fixed: a unity-gain buffer of 0.93 uW at tt now drives vout, C5 is an 8 pF unit like C1 to C4, and the README's port table states the ADC's rate (40 kS/s at most) and least track window (2 us). The sampled gain now lies within 0.02 dB of the fixed-load gain.
-     - The sampled_response row (sampler.droop_db: +0.012, +0.016 and +0.017 dB at tt, ss_cold and ff_hot, ``signoff sim signoff/rutlaf.toml sampler --corner CORNER --samples 0``) and the buffer_phase_margin row at every corner.
+     - Confirmed: at 40 kS/s with a 2 us window the first core's sampled gain at 8 kHz was 1.33 dB below that with a fixed 2 pF, at tt. Fixed: a unity-gain buffer of 0.93 uW at tt now drives vout, C5 is an 8 pF unit like C1 to C4, and the README's port table states the ADC's rate (40 kS/s at most) and least track window (2 us). The sampled gain lies within 0.02 dB of the fixed-load gain at tt and ff_hot. At ss_cold the fixed-load run of the sampler testbench now starts from an unsettled operating point (since vcm_ref's tail is 450 nA) and reads -0.74 dB; that figure stands open in signoff/pending.
+     - The sampled_response row (sampler.droop_db: +0.013 dB at tt and +0.017 dB at ff_hot, -0.74 dB at ss_cold, open; ``signoff sim signoff/rutlaf.toml sampler --corner CORNER --samples 0``) and the buffer_phase_margin row at every corner.
    * - C2
      - Two series triode devices, each gated by one input, only scale the plain pair's curve in weak inversion, so HD3 at 25 mV peak is about -39 dB.
      - serious
@@ -91,7 +91,7 @@ Second reading
    * - C4
      - The sign-off corners pair cold with the large MIM and hot with the small MIM, so every corner needs a code near 32 and the cutoff rows barely test calibration.
      - serious
-     - The sign-off configuration adds two corners at the ends of the tuning range, tt_cold_smallcap (0 C, small MIM) and tt_hot_largecap (70 C, large MIM), and every row runs there with the same limits. Calibration picks code 20 and code 47 at these corners, against code 31 at tt, ss_cold and ff_hot, and brings the cutoff from 12285 Hz and 8249 Hz to 10114 Hz and 10045 Hz.
+     - The sign-off configuration adds two corners at the ends of the tuning range, tt_cold_smallcap (0 C, small MIM) and tt_hot_largecap (70 C, large MIM), and every row runs there with the same limits. Calibration picks code 20 and code 47 at these corners, against code 31 at tt, ss_cold and ff_hot, and brings the cutoff from 12146 Hz and 8170 Hz to 10002 Hz and 9953 Hz (the sign-off run inside .ci/run at commit ff8ba0a, core extracted).
      - The f3db row at both corners (``signoff sim signoff/rutlaf.toml cal --corner tt_cold_smallcap --samples 0``, and ``--corner tt_hot_largecap``).
    * - C5
      - In unity feedback the replica settles with Ci / G, about 0.68 clock periods, so it cannot auto-zero with Ci on its output in one reset period.
@@ -115,7 +115,7 @@ Second review
      - At ff, 1.32 V and 0 C the circuit had no DC operating point with en low, because the filter nodes, vout and the replica's inputs and plates connect only through off devices.
      - serious
      - Every node that would float with en low is held to vdd by a 0.15u/10u PMOS, and the logic holds az high while powered down. ff_cold (ff, 1.32 V, 0 C, bcs passives) is one of the sign-off configuration's corners, and every row of signoff/rutlaf.toml runs there.
-     - Every row at ff_cold in ``signoff run signoff/rutlaf.toml`` (CI).
+     - Every row at ff_cold in ``signoff run signoff/rutlaf.toml`` (CI): there calibration picks code 20, the cutoff is 9877 Hz and THD -47.1 dB.
    * - D2
      - With the code held after calibration the cutoff falls about 0.29% per kelvin, so 5% is lost after about 15 K.
      - serious for the product
@@ -135,7 +135,7 @@ Second review
      - A clock that stops during calibration stretches one integration window and leaves a wrong code with done on time.
      - moderate
      - A restart (en low, then high) clears the logic at once and searches again. The datasheet, not written yet, will require clk to run from en to done.
-     - The restart rows at tt (``signoff sim signoff/rutlaf.toml restart --corner tt --samples 0``), whose sequence includes a clock stop inside an integration window followed by en low and high.
+     - The restart rows at tt (``signoff sim signoff/rutlaf.toml restart --corner tt --samples 0``), whose sequence includes a clock stop inside an integration window followed by en low and high (see R7 for the run that stands).
    * - D6
      - Power-on with en tied high never clears the logic, because en low is its only reset.
      - moderate
@@ -155,7 +155,7 @@ Second review
      - The replica's and the buffer's phase margins and the core's analog configuration were called locked but were not in the lock.
      - serious
      - The lock now holds them. signoff/core.toml signs off the drawn core (DRC, LVS, extraction and the cutoff row with the core extracted).
-     - The replica_loop and buffer_loop rows at every corner, and ``signoff run signoff/core.toml``.
+     - The replica_loop and buffer_loop rows at every corner, and ``signoff run signoff/core.toml`` (DRC, LVS and extraction pass; the cutoff row is met at tt and ff_hot and stands open at ss_cold, where the extracted core's powered-down operating point is not found).
    * - P4
      - The buffer needs about 0.9 uW, and everything but the iref branch scales with the code.
      - minor
