@@ -86,9 +86,13 @@ echo final code $&final_code
 * the operating point failed at ss_cold and the run started from a dead vcm.
 alterparam hold=1
 alterparam held_code=$&final_code
+* Both solve their held-code operating point at reltol 1e-3, as the cal testbench does: at 1e-4
+* Newton, gmin and source stepping fail at ss_cold, and the transient fallback leaves the filter
+* unsettled (8 kHz over 1 kHz read -3.1 dB on the fixed load).
 foreach switched 1 0
   alterparam switched=$switched
   reset
+  option reltol=1e-3
   tran 100n 1.6m 0 1u
   let vdd_level = v(vdd)
   if $switched = 1

@@ -76,8 +76,8 @@ Second reading
    * - C1
      - An ADC that samples at 40 kS/s with a 2 us track window shares the 6 pF of node 5 with its 2 pF capacitor, which keeps the previous sample. At 8 kHz that loses about 1.7 dB against the 0.5 dB ripple limit, while the testbenches' fixed 2 pF hides it.
      - serious
-     - Confirmed: at 40 kS/s with a 2 us window the first core's sampled gain at 8 kHz was 1.33 dB below that with a fixed 2 pF, at tt. Fixed: a unity-gain buffer of 0.93 uW at tt now drives vout, C5 is an 8 pF unit like C1 to C4, and the README's port table states the ADC's rate (40 kS/s at most) and least track window (2 us). The sampled gain lies within 0.02 dB of the fixed-load gain at tt and ff_hot. At ss_cold the fixed-load run of the sampler testbench now starts from an unsettled operating point (since vcm_ref's tail is 450 nA) and reads -0.74 dB; that figure stands open in signoff/pending.
-     - The sampled_response row (sampler.droop_db: +0.013 dB at tt and +0.017 dB at ff_hot, -0.74 dB at ss_cold, open; ``signoff sim signoff/rutlaf.toml sampler --corner CORNER --samples 0``) and the buffer_phase_margin row at every corner.
+     - Confirmed: at 40 kS/s with a 2 us window the first core's sampled gain at 8 kHz was 1.33 dB below that with a fixed 2 pF, at tt. Fixed: a unity-gain buffer of 0.93 uW at tt now drives vout, C5 is an 8 pF unit like C1 to C4, and the README's port table states the ADC's rate (40 kS/s at most) and least track window (2 us). The sampled gain lies within 0.07 dB of the fixed-load gain at tt, ss_cold and ff_hot, of which about 0.04 dB comes from the reltol of 1e-3 at which the tone runs now solve their operating point (see doc/failures.rst).
+     - The sampled_response row (sampler.droop_db: +0.052, +0.056 and +0.064 dB at tt, ss_cold and ff_hot; ``signoff sim signoff/rutlaf.toml sampler --corner CORNER --samples 0``) and the buffer_phase_margin row at every corner.
    * - C2
      - Two series triode devices, each gated by one input, only scale the plain pair's curve in weak inversion, so HD3 at 25 mV peak is about -39 dB.
      - serious

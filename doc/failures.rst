@@ -162,8 +162,8 @@ Timestep too small at ss_hot with the core extracted (open)
 No powered-down operating point at ss_cold with the core extracted (open)
    With the 450 nA vcm_ref, the core's sign-off (signoff/core.toml, cal testbench with the core extracted) finds no operating point at ss_cold: Newton, gmin stepping, source stepping and the transient fallback all fail, and the calibration transient does not start. The same deck finds it as a plain op (through the transient fallback, with the hold-switched filter nodes still far from vdd, so not settled either), and with the 150 nA vcm_ref the transient fallback had converged. A pivot threshold of 0.5, more iterations, more stepping, trapezoidal integration and other fallback steps did not help (copies of the deck, not kept). The hold-switched nodes have no fast DC path: their 0.15u/10u switches charge 8 pF in hundreds of microseconds. Starting the cal testbench from power-up (every node at 0 V, uic) calibrated ss_cold (10002.7 Hz, code 31) and left tt unchanged (9923.19 Hz), but at tt_cold_smallcap and ff_cold the Icarus shim then reported a time reversal at 76.3 us and the runs gave no figures, so that start was dropped. The row stands open at ss_cold.
 
-Sampler at ss_cold from an unsettled operating point (open)
-   With the 450 nA vcm_ref, the sampler testbench's held-code tone runs at ss_cold fail to find their operating point in Newton, gmin and source stepping, and after the transient fallback the fixed-load run reads 8 kHz over 1 kHz at -3.14 dB against +0.17 dB at tt, so sampled_response reads -0.74 dB there. The held-code parts of cal, noise, restart and drift solve the same point at reltol 1e-3; the sampler's tone runs have not been given that yet, because a transient at reltol 1e-3 must first be shown to keep the 0.1 dB figure.
+Sampler at ss_cold from an unsettled operating point
+   With the 450 nA vcm_ref, the sampler testbench's held-code tone runs at ss_cold failed to find their operating point in Newton, gmin and source stepping, and after the transient fallback the fixed-load run read 8 kHz over 1 kHz at -3.14 dB against +0.17 dB at tt, so sampled_response read -0.74 dB there. Both tone runs now solve at reltol 1e-3, as the held-code parts of cal, noise, restart and drift do, and the figure is +0.052, +0.056 and +0.064 dB at tt, ss_cold and ff_hot (``signoff sim signoff/rutlaf.toml sampler --corner CORNER --samples 0``). The fixed-load runs read the same at 1e-3 as at 1e-4 to 0.0001 dB at tt and ff_hot, but the switched runs read about 0.04 dB higher (+0.013 and +0.017 dB at 1e-4), so about 0.04 dB of each figure is the looser tolerance, on the side that makes it larger.
 
 Restart testbench past its time-out
    The restart testbench (11.4 ms of the whole circuit with the eight-cell replica) had not finished after the 20 minutes that the sign-off gave it, beside seven other runs. Its time-out is now 45 minutes; no figure of it has been taken with the 450 nA vcm_ref.
