@@ -49,7 +49,7 @@ Findings R1 to R9
      - A synchronised en is never seen once the clock stops, and a short en pulse can leave a stale code.
      - serious
      - en clears every flip-flop at once and is released through two flip-flops, and the analog enable follows the released signal.
-     - The restart rows (restart_searches, restart_cycles, restart_code, restart_f3db) at tt, from ``signoff sim signoff/rutlaf.toml restart --corner tt --samples 0``: calibrate, stop the clock, en low for 100 us and high, a clock stop inside an integration window followed by en low and high, and a 15 us en pulse in the first trial. Four searches ended, each within 76 cycles of its en rise, at the first search's code, with the 150 nA vcm_ref; with the 450 nA vcm_ref the run does not finish within its 20-minute time-out, so no figure of it is taken yet and its rows stand open. The reset test and the logic testbench are not built yet.
+     - The restart rows (restart_searches, restart_cycles, restart_code, restart_f3db) at tt, from ``signoff sim signoff/rutlaf.toml restart --corner tt --samples 0``: calibrate, stop the clock, en low for 100 us and high, a clock stop inside an integration window followed by en low and high, and a 15 us en pulse in the first trial. Four searches ended, each within 76 cycles of its en rise, at the first search's code, with the 150 nA vcm_ref; with the 450 nA vcm_ref the run does not finish within its 20-minute time-out in CI and its rows stand open; alone it took about 33 minutes and gave the same four results (9923.1 Hz). The reset test and the logic testbench are not built yet.
    * - R8
      - The ADC's sampling kick rings with a 108 us decay, not 20 us.
      - serious

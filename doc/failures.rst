@@ -166,4 +166,4 @@ Sampler at ss_cold from an unsettled operating point
    With the 450 nA vcm_ref, the sampler testbench's held-code tone runs at ss_cold failed to find their operating point in Newton, gmin and source stepping, and after the transient fallback the fixed-load run read 8 kHz over 1 kHz at -3.14 dB against +0.17 dB at tt, so sampled_response read -0.74 dB there. Both tone runs now solve at reltol 1e-3, as the held-code parts of cal, noise, restart and drift do, and the figure is +0.052, +0.056 and +0.064 dB at tt, ss_cold and ff_hot (``signoff sim signoff/rutlaf.toml sampler --corner CORNER --samples 0``). The fixed-load runs read the same at 1e-3 as at 1e-4 to 0.0001 dB at tt and ff_hot, but the switched runs read about 0.04 dB higher (+0.013 and +0.017 dB at 1e-4), so about 0.04 dB of each figure is the looser tolerance, on the side that makes it larger.
 
 Restart testbench past its time-out (open)
-   The restart testbench (11.4 ms of the whole circuit with the eight-cell replica) had not finished after the 20 minutes that the sign-off gives it, beside seven other runs, and a run of it alone (``signoff sim signoff/rutlaf.toml restart --corner tt --samples 0``) had not finished after 20 minutes either, while a cal run of 6.5 ms takes 6.5 minutes alone. No figure of it has been taken with the 450 nA vcm_ref, and where it goes slow is not found yet. Its rows stand open in signoff/pending.
+   The restart testbench (11.4 ms of the whole circuit with the eight-cell replica) had not finished after the 20 minutes that the sign-off gives it, beside seven other runs, and a run of it alone (``signoff sim signoff/rutlaf.toml restart --corner tt --samples 0``) took about 33 minutes, while a cal run of 6.5 ms takes 6.5 minutes alone. That lone run met all four rows (4 searches, 76 cycles, code step 0, 9923.1 Hz). Where it goes slow is not found yet, and its rows stand open in signoff/pending until it finishes within the sign-off's time-out.

@@ -58,7 +58,7 @@ Every figure below comes from transistors: the core as drawn and extracted (wiri
 | Phase margin of the buffer, worse of 0 and 2 pF (buffer_loop.phase_margin_deg) | 69.5, 70.1, 69.1, 67.8, 67.6, 71.4 degrees | 60 degrees at least | all six |
 | Sampled gain at 8 kHz less the fixed-load gain (sampler.droop_db), from `signoff sim signoff/rutlaf.toml sampler --corner CORNER --samples 0` at this commit | +0.052, +0.056, +0.064 dB (about 0.04 dB of it from reltol 1e-3, see doc/failures.rst) | 0.1 dB in magnitude | tt, ss_cold, ff_hot |
 
-The core's own sign-off (`signoff run signoff/core.toml`: DRC, LVS, extraction and the cutoff row with the core extracted) gave 9923 Hz at tt and 9866 Hz at ff_hot in the same runs; at ss_cold its operating point is not found and the row stands open. The restart rows (restart_searches, restart_cycles, restart_code, restart_f3db) ran out of their time in those runs and have no figure with this circuit. Block records, the crossings (doc/crossings.rst), the drift at a held code (doc/drift.rst), the mismatch split (doc/mismatch.rst) and the core's layout (doc/blocks/layout.rst) are in doc/.
+The core's own sign-off (`signoff run signoff/core.toml`: DRC, LVS, extraction and the cutoff row with the core extracted) gave 9923 Hz at tt and 9866 Hz at ff_hot in the same runs; at ss_cold its operating point is not found and the row stands open. The restart rows (restart_searches, restart_cycles, restart_code, restart_f3db) ran out of their 20-minute time in those runs; a lone run at this commit took about 33 minutes and met all four (4 searches, 76 cycles, code step 0, 9923.1 Hz), and they stand open until the run fits its time. Block records, the crossings (doc/crossings.rst), the drift at a held code (doc/drift.rst), the mismatch split (doc/mismatch.rst) and the core's layout (doc/blocks/layout.rst) are in doc/.
 
 What is not met or not built yet stands in `signoff/pending`, which CI prints.
 
