@@ -3,7 +3,7 @@ Rutlaf restarts of the calibration
 .include ../circuits/cal_sar.spice
 
 .param hold=0 held_code=32
-.param period={1/32768} edge=10n
+.param period={1/32768} edge=10n tramp=5u
 
 * Timeline of en and of the host's clock stop
 * Search 1 runs from t_on1. The clock stops at done, en falls for 100 us, and search 2 runs.
@@ -16,7 +16,9 @@ Rutlaf restarts of the calibration
 .param t_pulse={8.4m+14.3*period} t_on6={8.4m+14.3*period+15u}
 
 * Supply and references
-vsupply vdd 0 {vdd}
+* The supply rises from 0 V with en low, as the part powers up, so the run starts from the
+* trivial operating point at 0 V and the power-down circuits set every held node themselves.
+vsupply vdd 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 iiref 0 iref dc 100n
 vstep_source step_source 0 50m
 rstep step_source vstep 1k
@@ -72,11 +74,14 @@ set wr_vecnames
 
 * Run every search of the timeline
 echo "restart: five en rises, a clock stop and an en pulse"
+* ngspice cuts trtol from 7 to 1 for the logic's code models, which takes about seven times the
+* time points; xtrtol keeps the usual 7.
+set xtrtol=7
 tran 200n 11.4m 0 2u
 let vdd_level = v(vdd)
 wrdata restart_tran.txt v(clk) v(en) v(done) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) vdd_level
 let last = length(time) - 1
-let half = vdd_level[0] / 2
+let half = vdd_level[last] / 2
 let final_code = 32*(v(code5)[last] gt half) + 16*(v(code4)[last] gt half) + 8*(v(code3)[last] gt half)
 let final_code = final_code + 4*(v(code2)[last] gt half) + 2*(v(code1)[last] gt half) + (v(code0)[last] gt half)
 echo final code $&final_code

@@ -2,10 +2,12 @@ Rutlaf distortion after calibration
 .include ../circuits/rutlaf.spice
 .include ../circuits/cal_sar.spice
 
-.param period={1/32768} ten=20u
+.param period={1/32768} ten=20u tramp=5u clocks=90
 
 * Supply and references
-vsupply vdd 0 {vdd}
+* The supply rises from 0 V with en low, as the part powers up, so the run starts from the
+* trivial operating point at 0 V and the power-down circuits set every held node themselves.
+vsupply vdd 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 iiref 0 iref dc 100n
 vstep_source step_source 0 50m
 rstep step_source vstep 1k
@@ -20,9 +22,10 @@ rsource signal vin 10k
 cadc vout 0 2p
 
 * Enable and a clock that the host stops once done is seen
+* The host gives at most 90 clock periods, so that no clock edge breaks up the time steps of the tone
 ven_source en_source 0 pwl(0 0 {ten} 0 {ten+10n} {vdd})
 ren en_source en 1k
-vclk_free clk_free 0 pulse(0 {vdd} {period/2} 10n 10n {period/2-10n} {period})
+vclk_free clk_free 0 pulse(0 {vdd} {period/2} 10n 10n {period/2-10n} {period} {clocks})
 bclk clk_source 0 v = v(clk_free) * (v(done) < {0.5*vdd} ? 1 : 0)
 rclk clk_source clk 1k
 cclk clk 0 5f
@@ -35,6 +38,9 @@ set wr_singlescale
 set wr_vecnames
 
 * Calibrate, then record the tone on a fine step
+* ngspice cuts trtol from 7 to 1 for the logic's code models, which takes about seven times the
+* time points; xtrtol keeps the usual 7.
+set xtrtol=7
 tran 100n 7.5m 0 1u
 let vdd_level = v(vdd)
 wrdata thd_tran.txt v(done) v(vin) v(vout) vdd_level

@@ -126,8 +126,8 @@ No operating point with en low at ff_cold
 Operating point before the logic runs
    d_cosim gives 0 on every output until the logic first runs, so the operating point saw az low and the replica's inputs and top plate floating, although en low holds az high in the logic. az and code[5], which reset high, now cross the co-simulation bridge inverted and are restored in the logic's SPICE view, so the operating point sees the reset state.
 
-Operating point at reltol 1e-4 (open)
-   With the sign-off's reltol of 1e-4, the powered-down operating point still falls back to the transient operating point at tt and ss_cold, although every node has a DC path. At reltol 1e-3 gmin stepping converges at ss_cold, with every held node at the rail, and 1 TOhm on every node does not help at 1e-4, so this is a tolerance limit of the solver and not a floating node. The fallback's 10 us transient starts from the same powered-down state, and en rises only at 20 us.
+Operating point at reltol 1e-4
+   With the sign-off's reltol of 1e-4, the powered-down operating point still falls back to the transient operating point at tt and ss_cold, although every node has a DC path. At reltol 1e-3 gmin stepping converges at ss_cold, with every held node at the rail, and 1 TOhm on every node does not help at 1e-4, so this is a tolerance limit of the solver and not a floating node. The fallback's 10 us transient starts from the same powered-down state, and en rises only at 20 us. The whole-circuit testbenches now start with the supply rising from 0 V, so no run depends on the powered-down operating point (see below).
 
 Held-code operating point at vcm near 15 mV
    At ss, 1.08 V and 0 C with bcs passives (a crossing), the cal testbench calibrated in 76 cycles to code 19, but the operating point of the held-code AC run failed at reltol 1e-4 in Newton, gmin stepping and source stepping. The 10 us transient fallback then stopped with vcm at 15 mV and vout at 10 mV, far from settled, and the cutoff read 29 Hz. Two of the 16 mismatch samples at tt (samples 8 and 10) read 3524 Hz and 3323 Hz with vout 0.51 V off for the same reason. A nodeset on vcm and vout did not help, a 2 ms transient fallback with a 2 us step stopped with a timestep too small, and reltol 1e-3 converged in Newton with vcm at 0.5987 V. The held-code parts of the cal, noise, restart and drift testbenches now solve their operating point at reltol 1e-3 (the calibration transient keeps 1e-4). At tt that moves the cutoff from 9928.11 Hz to 9927.87 Hz with the core extracted (run with copies of cal.sp that hold code 31, not kept in the project).
@@ -156,14 +156,19 @@ Control-section comparisons
 Repeated time points
    ngspice writes a breakpoint as two rows with the same time, and the first measurement code refused such records. Repeated times are now kept once, with their last value.
 
-Timestep too small at ss_hot with the core extracted (open)
-   The crossings' cal testbench at ss_hot (ss, 1.08 V, 70 C, wcs passives) with the core extracted, run at commit 9d9394f, stops at 976.891 us with a timestep too small, in the second trial's decision, so none of its figures is measured. A copy of the deck that saved the comparator's nodes (not kept in the project) stopped at the same instant: the ramp was 7.8 mV below vthr, so the comparator was not near balance, and its latch was flipping (o2 at 0.56 V, the NOR latch's outputs near 0.5 V) when the step collapsed. The same testbench on the schematic at ss_hot (``benches/blocks/run benches/cal.sp ss_hot``, then ``python3 scripts/measure.py cal build/blocks/cal/ss_hot``) calibrates to code 46 in 76 cycles and runs to its end: 10101.5 Hz, ripple 0.22 dB, 59.2 dB at 30 kHz, 2.94 uW. The kit's MOS models are known to stop this way, and the sign-off's gear integration at reltol 1e-4 is already in the deck. A copy of the testbench that started from power-up (uic, see below) ran to its end at ss_hot with the core extracted (code 46, 10003.5 Hz, ripple 0.13 dB, 60.1 dB at 30 kHz, 76 cycles, by ``benches/blocks/run benches/cal.sp ss_hot --extracted`` and ``python3 scripts/measure.py cal``), which points to the operating point the run starts from rather than to the decision. Not yet tried: other integration or pivot settings for this one corner, or a smaller maximum step around the strobe.
+Timestep too small at ss_hot with the core extracted
+   The crossings' cal testbench at ss_hot (ss, 1.08 V, 70 C, wcs passives) with the core extracted, run at commit 9d9394f, stopped at 976.891 us with a timestep too small, in the second trial's decision, so none of its figures was measured. A copy of the deck that saved the comparator's nodes (not kept in the project) stopped at the same instant: the ramp was 7.8 mV below vthr, so the comparator was not near balance, and its latch was flipping (o2 at 0.56 V, the NOR latch's outputs near 0.5 V) when the step collapsed. The same testbench on the schematic calibrated to code 46 and ran to its end, and a copy that started from 0 V on every node (uic) ran to its end with the core extracted, which pointed to the operating point the run starts from rather than to the decision. The whole-circuit testbenches now start with the supply rising from 0 V (see below). With that start the cal testbench at ss_hot with the core extracted (``benches/blocks/run benches/cal.sp ss_hot --extracted``, then ``python3 scripts/measure.py cal build/blocks/cal/ss_hot_extracted``) calibrates in 76 cycles and reads 10003.5 Hz, ripple 0.13 dB, 60.1 dB at 30 kHz and 2.94 uW.
 
-No powered-down operating point at ss_cold with the core extracted (open)
-   With the 450 nA vcm_ref, the core's sign-off (signoff/core.toml, cal testbench with the core extracted) finds no operating point at ss_cold: Newton, gmin stepping, source stepping and the transient fallback all fail, and the calibration transient does not start. The same deck finds it as a plain op (through the transient fallback, with the hold-switched filter nodes still far from vdd, so not settled either), and with the 150 nA vcm_ref the transient fallback had converged. A pivot threshold of 0.5, more iterations, more stepping, trapezoidal integration and other fallback steps did not help (copies of the deck, not kept). The hold-switched nodes have no fast DC path: their 0.15u/10u switches charge 8 pF in hundreds of microseconds. Starting the cal testbench from power-up (every node at 0 V, uic) calibrated ss_cold (10002.7 Hz, code 31) and left tt unchanged (9923.19 Hz), but at tt_cold_smallcap and ff_cold the Icarus shim then reported a time reversal at 76.3 us and the runs gave no figures, so that start was dropped. The row stands open at ss_cold.
+No powered-down operating point at ss_cold with the core extracted
+   With the 450 nA vcm_ref, the core's sign-off (signoff/core.toml, cal testbench with the core extracted) found no operating point at ss_cold: Newton, gmin stepping, source stepping and the transient fallback all failed with every node at NaN, and the calibration transient did not start. The runner's copy of the same deck (``benches/blocks/run``) passed through the transient fallback, but with the hold-switched filter nodes at 0.45 V instead of vdd, so neither start was a settled powered-down state, and the two differ only in the order of the netlist, which moves Sparse's pivots. A pivot threshold of 0.5, more iterations, more stepping, trapezoidal integration and other fallback steps did not help. Starting from 0 V on every node (uic) calibrated ss_cold but made the Icarus shim report a time reversal at 76.3 us at tt_cold_smallcap and ff_cold.
+
+   The fix is the start that the part itself sees. The cal, thd, noise, sampler and restart testbenches now raise the supply from 0 V to vdd in 5 us with en low, as the datasheet asks of the host. Their operating point is the trivial one at 0 V (it converges in gmin stepping at every corner tried), and the power-down circuits set every held node during the ramp. With that start, ``signoff sim signoff/core.toml cal --corner ss_cold --samples 0`` calibrates to code 31 in 76 cycles and reads 10002.7 Hz with the core extracted, and ``signoff sim signoff/rutlaf.toml cal --corner CORNER --samples 0`` at tt, ff_hot, ff_cold and tt_cold_smallcap reads the cutoff as before to the last printed digit (9923.19, 9865.61, 9877.1 and 10001.8 Hz). Those runs used the 6.5 ms deck with xtrtol of the next entry. The final deck, with the 90-period clock and the 5 ms run, reads the same at tt (9923.19 Hz, 2.969 uW, -6.1201 dB at 1 kHz).
 
 Sampler at ss_cold from an unsettled operating point
    With the 450 nA vcm_ref, the sampler testbench's held-code tone runs at ss_cold failed to find their operating point in Newton, gmin and source stepping, and after the transient fallback the fixed-load run read 8 kHz over 1 kHz at -3.14 dB against +0.17 dB at tt, so sampled_response read -0.74 dB there. Both tone runs now solve at reltol 1e-3, as the held-code parts of cal, noise, restart and drift do, and the figure is +0.052, +0.056 and +0.064 dB at tt, ss_cold and ff_hot (``signoff sim signoff/rutlaf.toml sampler --corner CORNER --samples 0``). The fixed-load runs read the same at 1e-3 as at 1e-4 to 0.0001 dB at tt and ff_hot, but the switched runs read about 0.04 dB higher (+0.013 and +0.017 dB at 1e-4), so about 0.04 dB of each figure is the looser tolerance, on the side that makes it larger.
+
+Whole-circuit runs past their time-out under load
+   The CI run at commit 83adb1a failed because the cal testbench of mismatch sample 1 at tt had not finished after its 15 minutes, beside seven other runs, while alone a cal run took about 6.5 minutes. Two things set the run time. ngspice cuts trtol from 7 to 1 whenever XSPICE code models are in the circuit (its log says "Reducing trtol to 1 for xspice 'A' devices"), and the co-simulated logic brings them in, so the truncation-error control took several times the usual time points. The free-running clock source also kept breaking the time steps at each of its four corners a period after done had stopped the clock, about 11 points for every edge through the whole tone. The testbenches now set xtrtol to 7, which keeps ngspice's usual value, and the host's clock source stops after 90 periods (the calibration needs 76 and its limit is 80), and the cal run ends at 5 ms, where the 1 kHz tone has had 0.5 ms to settle and two periods to be read. The cal run at tt then takes 8453 time points instead of 16262 and finished in 5.1 minutes beside six other runs, against 9.4 minutes before. Its figures did not move (9923.19 Hz, 0.2008 dB, 60.66 dB, 2.969 uW, -6.1201 dB). Mismatch sample 1 at tt finished in about 6 minutes beside six other runs (9883.6 Hz). A tighter attempt, reltol 1e-3 for the calibration transient, was about twice as fast and left every tt figure unchanged, but at ss_cold with the core extracted it stopped with a timestep too small at 216.7 us, with trouble at iref, so it was not kept.
 
 Restart testbench past its time-out (open)
    The restart testbench (11.4 ms of the whole circuit with the eight-cell replica) had not finished after the 20 minutes that the sign-off gives it, beside seven other runs, and a run of it alone (``signoff sim signoff/rutlaf.toml restart --corner tt --samples 0``) took about 33 minutes, while a cal run of 6.5 ms takes 6.5 minutes alone. That lone run met all four rows (4 searches, 76 cycles, code step 0, 9923.1 Hz). Where it goes slow is not found yet, and its rows stand open in signoff/pending until it finishes within the sign-off's time-out.
