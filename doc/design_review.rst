@@ -49,7 +49,7 @@ Findings R1 to R9
      - A synchronised en is never seen once the clock stops, and a short en pulse can leave a stale code.
      - serious
      - en clears every flip-flop at once and is released through two flip-flops, and the analog enable follows the released signal.
-     - The restart rows (restart_searches, restart_cycles, restart_code, restart_f3db) at tt, from ``signoff sim signoff/rutlaf.toml restart --corner tt --samples 0``: calibrate, stop the clock, en low for 100 us and high, a clock stop inside an integration window followed by en low and high, and a 15 us en pulse in the first trial. Four searches ended, each within 76 cycles of its en rise, at the first search's code, with the 150 nA vcm_ref; with the 450 nA vcm_ref the run does not finish within its 20-minute time-out in CI and its rows stand open; alone it took about 33 minutes and gave the same four results (9923.1 Hz). The reset test and the logic testbench are not built yet.
+     - The restart rows (restart_searches, restart_cycles, restart_code, restart_f3db) at tt, from ``signoff sim signoff/rutlaf.toml restart --corner tt --samples 0``: calibrate, stop the clock, en low for 100 us and high, a clock stop inside an integration window followed by en low and high, and a 15 us en pulse in the first trial. Four searches end, each within 76 cycles of its en rise, at the first search's code (9923.09 Hz at commit 7a11625, in 18.7 minutes beside four to seven other runs, within the 30-minute time-out). The reset test and the logic testbench are not built yet.
    * - R8
      - The ADC's sampling kick rings with a 108 us decay, not 20 us.
      - serious
@@ -155,7 +155,7 @@ Second review
      - The replica's and the buffer's phase margins and the core's analog configuration were called locked but were not in the lock.
      - serious
      - The lock now holds them. signoff/core.toml signs off the drawn core (DRC, LVS, extraction and the cutoff row with the core extracted).
-     - The replica_loop and buffer_loop rows at every corner, and ``signoff run signoff/core.toml`` (DRC, LVS and extraction pass; the cutoff row is met at tt and ff_hot and stands open at ss_cold, where the extracted core's powered-down operating point is not found).
+     - The replica_loop and buffer_loop rows at every corner, and ``signoff run signoff/core.toml`` (DRC, LVS and extraction pass; the cutoff row is met at tt, ss_cold and ff_hot with the core extracted, since the testbench starts from a rising supply).
    * - P4
      - The buffer needs about 0.9 uW, and everything but the iref branch scales with the code.
      - minor

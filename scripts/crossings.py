@@ -48,7 +48,10 @@ def run(check, corner):
                             cwd=ROOT, capture_output=True, text=True)
     text = result.stdout
     if result.returncode == 0 and post:
-        folder = ROOT / "build" / "blocks" / pathlib.Path(deck).stem / (f"{corner}_extracted" if extracted else corner)
+        found = re.search(r"(?m)^run: folder (.+)$", text)
+        if not found:
+            return None, "the runner did not name its folder"
+        folder = pathlib.Path(found[1])
         measured = subprocess.run([sys.executable, "scripts/measure.py", post, str(folder)],
                                   cwd=ROOT, capture_output=True, text=True)
         if measured.returncode:
