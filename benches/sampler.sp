@@ -6,18 +6,19 @@ Rutlaf sampled response after calibration
 .param period={1/32768} ten=20u tramp=5u clocks=90 rate=40k track=2u
 
 * Supply and references
-* The supply rises from 0 V with en low, as the part powers up, so the run starts from the
-* trivial operating point at 0 V and the power-down circuits set every held node themselves.
+* The supply and every reference rise from 0 V with en low, as at power-up, so the run starts from
+* the operating point with every node at 0 V, and the power-down circuits set every held node themselves.
 vsupply vdd 0 dc {vdd} pwl(0 {hold*vdd} {tramp} {vdd})
-iiref 0 iref dc 100n
-vstep_source step_source 0 50m
+iiref 0 iref dc 100n pwl(0 {hold*100n} {tramp} 100n)
+vstep_source step_source 0 dc 50m pwl(0 {hold*50m} {tramp} 50m)
 rstep step_source vstep 1k
-vthr_source thr_source 0 400m
+vthr_source thr_source 0 dc 400m pwl(0 {hold*400m} {tramp} 400m)
 rthr thr_source vthr 10k
 
 * Tones of 100 mV peak to peak at 1 kHz and 8 kHz, added, through the source resistance
 * Both fit whole periods into the 1 ms of samples, so one run serves both.
-vtone_low tone 0 dc 0.6 sin(0.6 50m 1k)
+vtone_dc tone_dc 0 dc 0.6 pwl(0 {hold*0.6} {tramp} 0.6)
+vtone_low tone tone_dc sin(0 50m 1k)
 vtone_high signal tone dc 0 sin(0 50m 8k)
 rsource signal vin 10k
 

@@ -164,6 +164,9 @@ No powered-down operating point at ss_cold with the core extracted
 
    The fix is the start that the part itself sees. The cal, thd, noise, sampler and restart testbenches now raise the supply from 0 V to vdd in 5 us with en low, as the datasheet asks of the host. Their operating point is the trivial one at 0 V (it converges in gmin stepping at every corner tried), and the power-down circuits set every held node during the ramp. With that start, ``signoff sim signoff/core.toml cal --corner ss_cold --samples 0`` calibrates to code 31 in 76 cycles and reads 10002.7 Hz with the core extracted, and ``signoff sim signoff/rutlaf.toml cal --corner CORNER --samples 0`` at tt, ff_hot, ff_cold and tt_cold_smallcap reads the cutoff as before to the last printed digit (9923.19, 9865.61, 9877.1 and 10001.8 Hz). Those runs used the 6.5 ms deck with xtrtol of the next entry. The final deck, with the 90-period clock and the 5 ms run, reads the same at tt (9923.19 Hz, 2.969 uW, -6.1201 dB at 1 kHz).
 
+Operating point at 0 V by the transient fallback
+   With only the supply rising, the operating point at 0 V still needed the transient fallback at ss_cold (the core's sign-off at commit 207f1d4 noted it), because vin, vthr, vstep and iref were already at their values and the junctions they bias at 0 C leave nodes with almost no conductance. The testbenches now raise every reference and the input's DC level with the supply, so that every node starts at 0 V. The 0 V operating point of the cal, thd, noise, sampler and restart testbenches then converges in Newton at ss_cold, ff_cold and tt with the core extracted, without gmin stepping (copies of each deck that stop at 30 us, run by ``benches/blocks/run`` and not kept).
+
 Sampler at ss_cold from an unsettled operating point
    With the 450 nA vcm_ref, the sampler testbench's held-code tone runs at ss_cold failed to find their operating point in Newton, gmin and source stepping, and after the transient fallback the fixed-load run read 8 kHz over 1 kHz at -3.14 dB against +0.17 dB at tt, so sampled_response read -0.74 dB there. Both tone runs now solve at reltol 1e-3, as the held-code parts of cal, noise, restart and drift do, and the figure is +0.052, +0.056 and +0.064 dB at tt, ss_cold and ff_hot (``signoff sim signoff/rutlaf.toml sampler --corner CORNER --samples 0``). The fixed-load runs read the same at 1e-3 as at 1e-4 to 0.0001 dB at tt and ff_hot, but the switched runs read about 0.04 dB higher (+0.013 and +0.017 dB at 1e-4), so about 0.04 dB of each figure is the looser tolerance, on the side that makes it larger.
 
