@@ -9,6 +9,8 @@ Rutlaf distortion after calibration
 * the operating point with every node at 0 V, and the power-down circuits set every held node themselves.
 vsupply vdd 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 iiref 0 iref dc 100n pwl(0 0 {tramp} 100n)
+* The reference's output capacitance and its wire to the pin
+ciref iref 0 1p
 vstep_source step_source 0 dc 50m pwl(0 0 {tramp} 50m)
 rstep step_source vstep 1k
 vthr_source thr_source 0 dc 400m pwl(0 0 {tramp} 400m)

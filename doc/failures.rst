@@ -173,5 +173,8 @@ Sampler at ss_cold from an unsettled operating point
 Whole-circuit runs past their time-out under load
    The CI run at commit 83adb1a failed because the cal testbench of mismatch sample 1 at tt had not finished after its 15 minutes, beside seven other runs, while alone a cal run took about 6.5 minutes. Two things set the run time. ngspice cuts trtol from 7 to 1 whenever XSPICE code models are in the circuit (its log says "Reducing trtol to 1 for xspice 'A' devices"), and the co-simulated logic brings them in, so the truncation-error control took several times the usual time points. The free-running clock source also kept breaking the time steps at each of its four corners a period after done had stopped the clock, about 11 points for every edge through the whole tone. The testbenches now set xtrtol to 7, which keeps ngspice's usual value, and the host's clock source stops after 90 periods (the calibration needs 76 and its limit is 80), and the cal run ends at 5 ms, where the 1 kHz tone has had 0.5 ms to settle and two periods to be read. The cal run at tt then takes 8453 time points instead of 16262 and finished in 5.1 minutes beside six other runs, where the old deck had taken 9.4 minutes beside four to six. Its figures did not move (9923.19 Hz, 0.2008 dB, 60.66 dB, 2.969 uW, -6.1201 dB). Mismatch sample 1 at tt finished in about 6 minutes beside six other runs (9883.6 Hz). A tighter attempt, reltol 1e-3 for the calibration transient, was about twice as fast and left every tt figure unchanged, but at ss_cold with the core extracted it stopped with a timestep too small at 216.7 us, with trouble at iref, so it was not kept.
 
+Timestep too small and time reversal at iref
+   With xtrtol at 7, two of the 16 mismatch samples of the CI run at commit 207f1d4 gave no figure. Sample 9 stopped at 2.32 ms, as done rose, with a timestep too small and trouble at node iref, and sample 5 stopped at 76.3 us, where run rises, because a step that ngspice rejected had already advanced the Icarus shim, which cannot go back ("time reversal in Icarus Shim VPI"). The reltol 1e-3 attempt above had stopped at iref too. The testbenches fed iref from an ideal 100 nA source onto 10 fF of wire, so the diode's gate was the stiffest node in the circuit. A real reference arrives through a pin with its own output capacitance, and the testbenches now give it 1 pF. Copies of the two samples' decks with that capacitor ran through both instants: sample 5 ran on to 120 us, where the copy ended, and sample 9 calibrated to code 30, the code that the same sample reached in the next CI run without the capacitor.
+
 Restart testbench past its time-out
    The restart testbench (11.4 ms of the whole circuit with the eight-cell replica) had not finished after the 20 minutes that the sign-off gave it, beside seven other runs, and a run of it alone (``signoff sim signoff/rutlaf.toml restart --corner tt --samples 0``) took about 33 minutes. That lone run met all four rows (4 searches, 76 cycles, code step 0, 9923.1 Hz). The cause is the one of the previous entry. With xtrtol at 7 and the rising supply, the same command at commit 7a11625 took 30981 time points and finished its transient in 18.7 minutes beside four to seven other runs, and it met the four rows with the same figures (4 searches, 76 cycles, code step 0, 9923.09 Hz). The time points are spread evenly over the four searches, so the run cannot be much shorter while it holds them, and its time-out is now 30 minutes, the most the sign-off allows.

@@ -24,7 +24,7 @@ Rutlaf is a self-tuning anti-alias filter for the sensor input of a low-power mi
 |---|---|---|
 | vin | in | Signal about 0.6 V from a 10 kOhm source |
 | vout | out | Filtered output, buffered. It drives the ADC's sampling capacitor of 2 pF or less. The ADC may sample at up to 40 kS/s with a track window of 2 us or more, and should keep its last sample between windows |
-| iref | in | 100 nA reference current into the IP |
+| iref | in | 100 nA reference current into the IP (the testbenches give its source 1 pF of output and wire capacitance) |
 | vstep | in | 50 mV reference step, from 1 kOhm or less |
 | vthr | in | 400 mV comparison threshold, from about 10 kOhm or less |
 | clk | in | 32.768 kHz clock. It must run without a stop from en rising until done rises, and may stop after that |
