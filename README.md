@@ -37,28 +37,28 @@ The cutoff drifts by about 0.27% per kelvin and 2.3% per 100 mV of supply with t
 
 ## Results
 
-Every figure below comes from transistors: the core as drawn and extracted (wiring capacitance), every other block from its schematic with junction areas and estimated wire loads, kit cells at the logic interface, and the calibration logic co-simulated in Icarus. None comes from the model, which is not built yet. They were printed by `signoff run signoff/rutlaf.toml` inside `.ci/run` on clean clones: the cal rows at commit ff8ba0a, the other rows at commit febd008 (the circuits are the same as at this commit; febd008's cal testbench started from power-up and was reverted, so its cal rows are not used). Values are given for the corners tt, ss_cold, ff_hot, ff_cold, tt_cold_smallcap and tt_hot_largecap in that order. The last three are the project's own corners: ff at 1.32 V and 0 C, and tt at 0 C with the small MIM and at 70 C with the large MIM, the ends of the tuning range.
+Every figure below comes from transistors: the core as drawn and extracted (wiring capacitance), every other block from its schematic with junction areas and estimated wire loads, kit cells at the logic interface, and the calibration logic co-simulated in Icarus. None comes from the model, which is not built yet. They were printed by `signoff run signoff/rutlaf.toml` inside `.ci/run` on a clean clone of commit 5b4a3e8, whose circuits and testbenches are those of this commit. Values are given for the corners tt, ss_cold, ff_hot, ff_cold, tt_cold_smallcap and tt_hot_largecap in that order. The last three are the project's own corners: ff at 1.32 V and 0 C, and tt at 0 C with the small MIM and at 70 C with the large MIM, the ends of the tuning range. Every whole-circuit testbench starts with the supply, the references and the input's DC level rising from 0 V in 5 us with en low, as at power-up.
 
 | Figure | Value | Limit | Corners |
 |---|---|---|---|
 | -3 dB frequency after calibration (cal.f3db_hz) | 9923, 10003, 9866, 9877, 10002, 9953 Hz | 9500 to 10500 Hz | all six |
-| -3 dB frequency at code 32 (cal.f3db_uncal_hz) | 10071, 10146, 10011, 12017, 12146, 8170 Hz | reported | all six |
+| -3 dB frequency at code 32 (cal.f3db_uncal_hz) | 10071, 10146, 10011, 12016, 12146, 8170 Hz | reported | all six |
 | Calibrated code | 31, 31, 31, 20, 20, 47 | | all six |
-| -3 dB frequency in mismatch, 16 samples (cal.f3db_hz), from `signoff sim signoff/rutlaf.toml cal --corner tt --samples 16` with this commit's circuits and cal testbench | 9614 to 10263 Hz, sigma 202 Hz | 9500 to 10500 Hz (2% as a stretch: 6 outside) | tt |
+| -3 dB frequency in mismatch, 16 samples (cal.f3db_hz) | 9614 to 10263 Hz, sigma 202 Hz | 9500 to 10500 Hz (2% as a stretch: 6 outside) | tt |
 | Clock cycles from en to done (cal.cycles) | 76 at every corner and in every sample | 80 at most | all six |
 | Gain of a 1 kHz tone (cal.gain_1k_db) | -6.12, -6.13, -6.11, -6.11, -6.11, -6.13 dB | -6.3 to -5.75 dB at tt, -7 to -5 dB | all six |
 | Passband ripple to 8 kHz (cal.ripple_db) | 0.20, 0.14, 0.43, 0.37, 0.29, 0.11 dB | 0.5 dB at most | all six |
 | Attenuation at 30 kHz (cal.atten_30k_db) | 60.7, 60.1, 61.2, 61.0, 60.4, 60.4 dB | 45 dB at least | all six |
 | Supply power, clock stopped (cal.power_uw) | 2.97 uW at tt (2.64, 3.52, 3.06, 2.73, 3.34 uW elsewhere) | 3.6 uW at most, at tt | all six |
-| Output offset at 0.6 V (cal.offset_mv), same 16-sample run | 7.10 mV worst of 16 samples at tt | 10 mV at most (stretch) | tt |
+| Output offset at 0.6 V (cal.offset_mv), same 16 samples | 7.10 mV worst of 16 samples at tt | 10 mV at most (stretch) | tt |
 | THD, 100 mV p-p at 1 kHz (thd.thd_db) | -48.9, -47.9, -50.9, -47.1, -48.2, -49.8 dB | -40 dB at most | all six |
 | Output noise, 100 Hz to 20 kHz (noise.noise_uv) | 173.7 uV rms | 250 uV at most, at tt | tt |
 | Phase margin of the vcm loop (vcm_loop.phase_margin_deg) | 85.4, 85.8, 85.1, 84.8, 84.8, 85.9 degrees | 60 degrees at least | all six |
 | Phase margin of the replica in auto-zero (replica_loop.phase_margin_deg) | 88.3, 88.4, 88.2, 88.1, 88.1, 88.5 degrees | 60 degrees at least | all six |
 | Phase margin of the buffer, worse of 0 and 2 pF (buffer_loop.phase_margin_deg) | 69.5, 70.1, 69.1, 67.8, 67.6, 71.4 degrees | 60 degrees at least | all six |
-| Sampled gain at 8 kHz less the fixed-load gain (sampler.droop_db), from `signoff sim signoff/rutlaf.toml sampler --corner CORNER --samples 0` at this commit | +0.052, +0.056, +0.064 dB (about 0.04 dB of it from reltol 1e-3, see doc/failures.rst) | 0.1 dB in magnitude | tt, ss_cold, ff_hot |
+| Sampled gain at 8 kHz less the fixed-load gain (sampler.droop_db) | +0.052, +0.056, +0.064 dB (about 0.04 dB of it from reltol 1e-3, see doc/failures.rst) | 0.1 dB in magnitude | tt, ss_cold, ff_hot |
 
-The core's own sign-off (`signoff run signoff/core.toml`: DRC, LVS, extraction and the cutoff row with the core extracted) gave 9923 Hz at tt and 9866 Hz at ff_hot in the same runs; at ss_cold its operating point is not found and the row stands open. The restart rows (restart_searches, restart_cycles, restart_code, restart_f3db) ran out of their 20-minute time in those runs; a lone run at this commit took about 33 minutes and met all four (4 searches, 76 cycles, code step 0, 9923.1 Hz), and they stand open until the run fits its time. Block records, the crossings (doc/crossings.rst), the drift at a held code (doc/drift.rst), the mismatch split (doc/mismatch.rst) and the core's layout (doc/blocks/layout.rst) are in doc/.
+The core's own sign-off (`signoff run signoff/core.toml`: DRC, LVS, extraction and the cutoff row with the core extracted) passed in the same CI run, at 9923, 10003 and 9865 Hz at tt, ss_cold and ff_hot. The restart rows met their limits at tt in that run: 4 searches, at most 76 cycles, code step 0 and 9923.2 Hz after the last search. Block records, the crossings (doc/crossings.rst), the drift at a held code (doc/drift.rst), the mismatch split (doc/mismatch.rst) and the core's layout (doc/blocks/layout.rst) are in doc/.
 
 What is not met or not built yet stands in `signoff/pending`, which CI prints.
 
