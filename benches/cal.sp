@@ -59,8 +59,8 @@ set wr_singlescale
 set wr_vecnames
 
 * Calibrate from en, then hold a 1 kHz tone
-* ngspice cuts trtol from 7 to 1 for the logic's code models, which takes about seven times the
-* time points; xtrtol keeps the usual 7.
+* Keep ngspice's usual trtol of 7, which it cuts to 1 for the logic's code models
+* At 1 the cal run took about a quarter more time points for the same figures.
 set xtrtol=7
 tran 100n 5m 0 2u
 let supply_current = -i(vsupply)

@@ -77,8 +77,8 @@ set wr_vecnames
 
 * Run every search of the timeline
 echo "restart: five en rises, a clock stop and an en pulse"
-* ngspice cuts trtol from 7 to 1 for the logic's code models, which takes about seven times the
-* time points; xtrtol keeps the usual 7.
+* Keep ngspice's usual trtol of 7, which it cuts to 1 for the logic's code models
+* At 1 the cal run took about a quarter more time points for the same figures.
 set xtrtol=7
 tran 200n 11.4m 0 2u
 let vdd_level = v(vdd)

@@ -171,7 +171,7 @@ Sampler at ss_cold from an unsettled operating point
    With the 450 nA vcm_ref, the sampler testbench's held-code tone runs at ss_cold failed to find their operating point in Newton, gmin and source stepping, and after the transient fallback the fixed-load run read 8 kHz over 1 kHz at -3.14 dB against +0.17 dB at tt, so sampled_response read -0.74 dB there. Both tone runs now solve at reltol 1e-3, as the held-code parts of cal, noise, restart and drift do, and the figure is +0.052, +0.056 and +0.064 dB at tt, ss_cold and ff_hot (``signoff sim signoff/rutlaf.toml sampler --corner CORNER --samples 0``). The fixed-load runs read the same at 1e-3 as at 1e-4 to 0.0001 dB at tt and ff_hot, but the switched runs read about 0.04 dB higher (+0.013 and +0.017 dB at 1e-4), so about 0.04 dB of each figure is the looser tolerance, on the side that makes it larger.
 
 Whole-circuit runs past their time-out under load
-   The CI run at commit 83adb1a failed because the cal testbench of mismatch sample 1 at tt had not finished after its 15 minutes, beside seven other runs, while alone a cal run took about 6.5 minutes. Two things set the run time. ngspice cuts trtol from 7 to 1 whenever XSPICE code models are in the circuit (its log says "Reducing trtol to 1 for xspice 'A' devices"), and the co-simulated logic brings them in, so the truncation-error control took several times the usual time points. The free-running clock source also kept breaking the time steps at each of its four corners a period after done had stopped the clock, about 11 points for every edge through the whole tone. The testbenches now set xtrtol to 7, which keeps ngspice's usual value, and the host's clock source stops after 90 periods (the calibration needs 76 and its limit is 80), and the cal run ends at 5 ms, where the 1 kHz tone has had 0.5 ms to settle and two periods to be read. The cal run at tt then takes 8453 time points instead of 16262 and finished in 5.1 minutes beside six other runs, where the old deck had taken 9.4 minutes beside four to six. Its figures did not move (9923.19 Hz, 0.2008 dB, 60.66 dB, 2.969 uW, -6.1201 dB). Mismatch sample 1 at tt finished in about 6 minutes beside six other runs (9883.6 Hz). A tighter attempt, reltol 1e-3 for the calibration transient, was about twice as fast and left every tt figure unchanged, but at ss_cold with the core extracted it stopped with a timestep too small at 216.7 us, with trouble at iref, so it was not kept.
+   The CI run at commit 83adb1a failed because the cal testbench of mismatch sample 1 at tt had not finished after its 15 minutes, beside seven other runs, while alone a cal run took about 6.5 minutes. Two things set the run time. ngspice cuts trtol from 7 to 1 whenever XSPICE code models are in the circuit (its log says "Reducing trtol to 1 for xspice 'A' devices"), and the co-simulated logic brings them in, so the truncation-error control took about a quarter more time points than usual (16262 against 12709 for the 6.5 ms cal run at tt). The free-running clock source also kept breaking the time steps at each of its four corners a period after done had stopped the clock, about 11 points for every edge through the whole tone. The testbenches now set xtrtol to 7, which keeps ngspice's usual value, and the host's clock source stops after 90 periods (the calibration needs 76 and its limit is 80), and the cal run ends at 5 ms, where the 1 kHz tone has had 0.5 ms to settle and two periods to be read. The cal run at tt then takes 8453 time points instead of 16262 and finished in 5.1 minutes beside six other runs, where the old deck had taken 9.4 minutes beside four to six. Its figures did not move (9923.19 Hz, 0.2008 dB, 60.66 dB, 2.969 uW, -6.1201 dB). Mismatch sample 1 at tt finished in about 6 minutes beside six other runs (9883.6 Hz). A tighter attempt, reltol 1e-3 for the calibration transient, was about twice as fast and left every tt figure unchanged, but at ss_cold with the core extracted it stopped with a timestep too small at 216.7 us, with trouble at iref, so it was not kept.
 
 Timestep too small and time reversal at iref
    With xtrtol at 7, two of the 16 mismatch samples of the CI run at commit 207f1d4 gave no figure. Sample 9 stopped at 2.32 ms, as done rose, with a timestep too small and trouble at node iref, and sample 5 stopped at 76.3 us, where run rises, because a step that ngspice rejected had already advanced the Icarus shim, which cannot go back ("time reversal in Icarus Shim VPI"). The reltol 1e-3 attempt above had stopped at iref too. The testbenches fed iref from an ideal 100 nA source onto 10 fF of wire, so the diode's gate was the stiffest node in the circuit. A real reference arrives through a pin with its own output capacitance, and the testbenches now give it 1 pF. Copies of the two samples' decks with that capacitor ran through both instants: sample 5 ran on to 120 us, where the copy ended, and sample 9 calibrated to code 30, the code that the same sample reached in the next CI run without the capacitor.
