@@ -6,16 +6,7 @@ Rutlaf sampled response after calibration
 .param period={1/32768} ten=20u tramp=5u clocks=90 rate=40k track=2u
 
 * Supply and references
-* The supply and every reference rise from 0 V with en low, as at power-up, so the run starts from
-* the operating point with every node at 0 V, and the power-down circuits set every held node themselves.
-vsupply vdd 0 dc {vdd} pwl(0 {hold*vdd} {tramp} {vdd})
-iiref 0 iref dc 100n pwl(0 {hold*100n} {tramp} 100n)
-* The reference's output capacitance and its wire to the pin
-ciref iref 0 1p
-vstep_source step_source 0 dc 50m pwl(0 {hold*50m} {tramp} 50m)
-rstep step_source vstep 1k
-vthr_source thr_source 0 dc 400m pwl(0 {hold*400m} {tramp} 400m)
-rthr thr_source vthr 10k
+.include supply.spice
 
 * Tones of 100 mV peak to peak at 1 kHz and 8 kHz, added, through the source resistance
 * Both fit whole periods into the 1 ms of samples, so one run serves both.

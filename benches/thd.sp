@@ -2,19 +2,11 @@ Rutlaf distortion after calibration
 .include ../circuits/rutlaf.spice
 .include ../circuits/cal_sar.spice
 
+.param hold=0
 .param period={1/32768} ten=20u tramp=5u clocks=90
 
 * Supply and references
-* The supply and every reference rise from 0 V with en low, as at power-up, so the run starts from
-* the operating point with every node at 0 V, and the power-down circuits set every held node themselves.
-vsupply vdd 0 dc {vdd} pwl(0 0 {tramp} {vdd})
-iiref 0 iref dc 100n pwl(0 0 {tramp} 100n)
-* The reference's output capacitance and its wire to the pin
-ciref iref 0 1p
-vstep_source step_source 0 dc 50m pwl(0 0 {tramp} 50m)
-rstep step_source vstep 1k
-vthr_source thr_source 0 dc 400m pwl(0 0 {tramp} 400m)
-rthr thr_source vthr 10k
+.include supply.spice
 
 * 100 mV peak-to-peak at 1 kHz through the source resistance
 vsignal_dc signal_dc 0 dc 0.6 pwl(0 0 {tramp} 0.6)

@@ -56,6 +56,11 @@ def column(table, name):
     raise MeasureError(f"no column {name!r} among {', '.join(table)}")
 
 
+def supply_level(table):
+    """The supply of a record, read at its end, because the testbenches raise it from 0 V."""
+    return float(column(table, "vdd_level")[-1])
+
+
 def _increasing(x, what):
     if len(x) < 2 or numpy.any(numpy.diff(x) <= 0):
         raise MeasureError(f"{what} must rise strictly")
@@ -196,7 +201,7 @@ def tone_gains(table, output, delay, frequencies=SAMPLER_TONES):
     """Gains from vin to an output at each tone, with the output read a delay after each track window closes
     and vin as the window closes."""
     t = column(table, "time")
-    vdd = float(column(table, "vdd_level")[-1])
+    vdd = supply_level(table)
     closes = sample_instants(t, column(table, "track"), vdd, SAMPLER_SETTLE, SAMPLER_SETTLE + SAMPLER_WINDOW)
     if closes[-1] + delay > t[-1]:
         raise MeasureError("the record ends before the last sample is read")
@@ -270,7 +275,7 @@ def integrated_noise(frequency, density, low=100.0, high=20000.0):
 
 def cal_figures(folder):
     tran = read_table(folder / "cal_tran.txt")
-    vdd = float(column(tran, "vdd_level")[-1])
+    vdd = supply_level(tran)
     t = column(tran, "time")
     figures = {"cycles": cycles(t, column(tran, "clk"), column(tran, "en"), column(tran, "done"), vdd)}
 
@@ -296,7 +301,7 @@ def cal_figures(folder):
 
 def thd_figures(folder):
     tran = read_table(folder / "thd_tran.txt")
-    vdd = float(column(tran, "vdd_level")[-1])
+    vdd = supply_level(tran)
     t = column(tran, "time")
     done = first_rise(t, column(tran, "done"), CLOCK_LEVEL * vdd)
     return {"thd_db": thd_db(t, column(tran, "vout"), 1000.0, done + SETTLE)}
@@ -309,7 +314,7 @@ def noise_figures(folder):
 
 def restart_figures(folder):
     tran = read_table(folder / "restart_tran.txt")
-    vdd = float(column(tran, "vdd_level")[-1])
+    vdd = supply_level(tran)
     t = column(tran, "time")
     bits = [column(tran, f"code{bit}") for bit in range(5, -1, -1)]
     found = searches(t, column(tran, "clk"), column(tran, "en"), column(tran, "done"), bits, vdd)
@@ -325,7 +330,7 @@ def restart_figures(folder):
 
 def sampler_figures(folder):
     calibration = read_table(folder / "sampler_cal.txt")
-    vdd = float(column(calibration, "vdd_level")[-1])
+    vdd = supply_level(calibration)
     t = column(calibration, "time")
     first_rise(t, column(calibration, "done"), CLOCK_LEVEL * vdd, after=first_rise(t, column(calibration, "en"), CLOCK_LEVEL * vdd))
 

@@ -83,7 +83,7 @@ Run the tests of the project's own measurement, layout-rule and split code:
 | circuits/ | One SPICE subcircuit a file: ota (and ota_bare, its drawn devices), core, bias, vcm_ref, buffer, replica and replica_cell, comparator, the analog top level rutlaf, and cal_sar, the co-simulation view of the logic |
 | rtl/ | cal_sar.sv, the calibration logic, and its d_cosim wrapper |
 | layout/ | core.tcl, the Magic script that draws the core from the kit's generators |
-| benches/ | The whole-circuit testbenches (cal, thd, noise, vcm_loop, replica_loop, buffer_loop, sampler, restart, drift), and block testbenches in benches/blocks with their runner |
+| benches/ | The whole-circuit testbenches (cal, thd, noise, vcm_loop, replica_loop, buffer_loop, sampler, restart, drift), supply.spice (the power-up supply and references that cal, thd, noise, sampler and restart share), and block testbenches in benches/blocks with their runner |
 | scripts/ | measure.py (the measurements that the testbenches print), the layout helpers (extblock.py, layout_rules.py, layout_png.py), crossings.py and mismatch_split.py |
 | tests/ | Tests of the measurements, the layout rule script and the mismatch split, their inputs in tests/cases (with the scripts that write them), and the planted faults in tests/faults |
 | signoff/ | The locked limits, the sign-off configurations (rutlaf.toml for the filter, core.toml for the drawn core) and the list of open items |
