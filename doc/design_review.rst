@@ -59,7 +59,7 @@ Findings R1 to R9
      - Three 16-sample rows at three corners would take 33 min of CI.
      - none
      - Sample rows run at the typical corner only.
-     - A whole run of .ci/run on a clean clone of commit 5b4a3e8 took about 32 minutes on 8 cores: 247 s for the core's sign-off and 1680 s for the filter's, with six corners and 16 samples at tt. That is about two minutes above the 30 minutes aimed at. The restart testbench, the longest run, started last and ran its 12.7 minutes mostly alone at the end. The testbenches keep ngspice's usual trtol and stop the host's clock after 90 periods, which halved the time points of a cal run (doc/failures.rst). The first circuit's run took 11.6 minutes.
+     - A whole run of .ci/run on a clean clone of commit cb8caa1 took about 29 minutes on 8 cores: 226 s for the core's sign-off and 1493 s for the filter's, with six corners and 16 samples at tt, within the 30 minutes aimed at. The run at 5b4a3e8 took about 32 minutes. The restart testbench, the longest run, starts last and runs mostly alone at the end (12.7 minutes at 5b4a3e8). The testbenches keep ngspice's usual trtol and stop the host's clock after 90 periods, which halved the time points of a cal run (doc/failures.rst). The first circuit's run took 11.6 minutes.
 
 Second reading
 --------------

@@ -37,7 +37,7 @@ The cutoff drifts by about 0.27% per kelvin and 2.3% per 100 mV of supply with t
 
 ## Results
 
-Every figure below comes from transistors: the core as drawn and extracted (wiring capacitance), every other block from its schematic with junction areas and estimated wire loads, kit cells at the logic interface, and the calibration logic co-simulated in Icarus. None comes from the model, which is not built yet. They were printed by `signoff run signoff/rutlaf.toml` inside `.ci/run` on a clean clone of commit 5b4a3e8, whose circuits and testbenches are those of this commit. Values are given for the corners tt, ss_cold, ff_hot, ff_cold, tt_cold_smallcap and tt_hot_largecap in that order. The last three are the project's own corners: ff at 1.32 V and 0 C, and tt at 0 C with the small MIM and at 70 C with the large MIM, the ends of the tuning range. Every whole-circuit testbench starts with the supply, the references and the input's DC level rising from 0 V in 5 us with en low, as at power-up.
+Every figure below comes from transistors: the core as drawn and extracted (wiring capacitance), every other block from its schematic with junction areas and estimated wire loads, kit cells at the logic interface, and the calibration logic co-simulated in Icarus. None comes from the model, which is not built yet. They were printed by `signoff run signoff/rutlaf.toml` inside `.ci/run` on a clean clone of commit cb8caa1, whose circuits and testbenches are those of this commit. The run at 5b4a3e8, before the testbenches shared their supply file, printed the same figures. Values are given for the corners tt, ss_cold, ff_hot, ff_cold, tt_cold_smallcap and tt_hot_largecap in that order. The last three are the project's own corners: ff at 1.32 V and 0 C, and tt at 0 C with the small MIM and at 70 C with the large MIM, the ends of the tuning range. Every whole-circuit testbench starts with the supply, the references and the input's DC level rising from 0 V in 5 us with en low, as at power-up.
 
 | Figure | Value | Limit | Corners |
 |---|---|---|---|
