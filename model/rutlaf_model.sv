@@ -121,8 +121,8 @@ endmodule
 //   C5 dv5/dt = i(54) + i(t5)    54: v4, vcm -> v5    t5: vcm, v5 -> v5
 //   vout = vcm + buffer_gain v5 + buffer_offset
 // Each rising tick advances the core by step with fourth-order Runge-Kutta, taking vin as a straight
-// line from its value at the last tick. With step at most 1 us (a tenth of a radian at 16 kHz) the error
-// of one step is below 1e-7 of the state, and the cutoff moves by less than 0.01% when step is halved.
+// line from its value at the last tick. The straight line sets the error. Against the exact prototype
+// the cutoff reads 0.006% low at 10 kHz with a 1 us step, and the error falls with the square of the step.
 module rutlaf_model (
   input  logic       clk,
   input  logic       en,
@@ -161,7 +161,7 @@ module rutlaf_model (
   real vthr = 0.4;
 
   // Read the parameter file
-  string path, name;
+  string path, name, text;
   int    file, index, count, line;
   real   value;
   logic  loaded = 1'b0;
@@ -171,9 +171,10 @@ module rutlaf_model (
     file = $fopen(path, "r");
     if (file == 0) $fatal(1, "rutlaf_model: cannot open %s", path);
     line = 0;
-    while (!$feof(file)) begin
+    while ($fgets(text, file)) begin
       line++;
-      count = $fscanf(file, "%s %d %f\n", name, index, value);
+      if (text.len() < 2 || text.substr(0, 0) == "#") continue;
+      count = $sscanf(text, "%s %d %f", name, index, value);
       if (count != 3) $fatal(1, "rutlaf_model: %s line %0d is not 'name index value'", path, line);
       // Icarus cannot take a string in a case statement
       if (name == "ota_ib")                  ota_ib[index] = value;

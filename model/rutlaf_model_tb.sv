@@ -183,6 +183,11 @@ module rutlaf_model_tb;
       $display("model: calibration picked code %0d", found);
       report_cutoff(found);
       $display("result calibrated %0d %0d", found, found);
+    end else if (mode == "cutoff") begin
+      report_cutoff(held);
+    end else if (mode == "calibrate") begin
+      calibrate(found);
+      $display("result calibrated %0d %0d", found, found);
     end else if (mode == "sweep") begin
       for (int at = 0; at < 64; at++) report_cutoff(at);
       calibrate(found);

@@ -266,9 +266,9 @@ def dac_table(path):
 
 # Model
 
-def parameter_lines(values):
-    """The model's parameter file: one 'name index value' a line."""
-    lines = []
+def parameter_lines(values, note="# Model parameters, written by scripts/model_bench.py"):
+    """The model's parameter file: one 'name index value' a line after a note."""
+    lines = [note]
     for name, value in values.items():
         items = enumerate(value) if isinstance(value, (list, tuple)) else value.items() if isinstance(value, dict) else [(0, value)]
         for index, number in items:
@@ -371,7 +371,7 @@ def make_parameters(folder, header, netlist):
               "replica_window": REPLICA_WINDOW, "comparator_offset": 0.0, "vstep": VSTEP, "vthr": VTHR}
     values |= {f"dac_{output}": dac[output] for output in DAC_OUTPUTS}
     path = folder / "model_parameters.txt"
-    path.write_text(parameter_lines(values))
+    path.write_text(parameter_lines(values, f"# Model parameters at {os.environ.get('SIGNOFF_CORNER', 'an unnamed corner')}, written by scripts/model_bench.py"))
     for k in sorted(node_c):
         progress(f"node {k}: {node_c[k] * 1e12:.4f} pF ({nodes[k]['wiring'] * 1e15:.1f} fF of wiring)")
     progress(f"replica step gain {step_gain:.4f}, Ci {mim['mim_hold_f'] * 1e12:.4f} pF")
