@@ -6,7 +6,7 @@ PDK_ROOT ?= /opt/pdk
 CORNER ?= tt
 BUILD := build
 
-.PHONY: all rtl layout rules picture cal test cases blocks crossings drift mismatch-split signoff clean
+.PHONY: all rtl layout rules picture cal test cases blocks crossings drift mismatch-split sweep signoff clean
 
 all: rtl layout
 
@@ -47,6 +47,7 @@ test:
 cases:
 	$(PYTHON) tests/cases/make_cases.py
 	$(PYTHON) tests/cases/make_layout_cases.py
+	$(PYTHON) tests/cases/make_model_cases.py
 
 # Run every block bench at one corner
 blocks:
@@ -65,6 +66,10 @@ drift: rtl layout
 # Split the calibrated cutoff's mismatch spread by block, eight samples at tt
 mismatch-split: rtl
 	$(PYTHON) scripts/mismatch_split.py --out $(BUILD)/mismatch
+
+# Sweep the model's cutoff over every code at every corner, with parameters from the model bench
+sweep: rtl layout
+	$(PYTHON) scripts/model_sweep.py --out $(BUILD)/sweep
 
 # Run the whole sign-off
 signoff: rtl
