@@ -199,6 +199,14 @@ def assemble(deck, header, netlist, overrides=None, pdk_root=None):
 FAILED = re.compile(r"(?im)^(?!\s*warning:.*stepping failed)(.*\b(error|failed|aborted|timestep too small|singular)\b.*)$")
 
 
+def log_faults(text):
+    """Lines of an ngspice log that void its results. A stepping method that fails is followed by the next,
+    but an operating point found only by the transient fallback may leave a block off or unsettled."""
+    faults = [line.strip() for line, _ in FAILED.findall(text)]
+    faults += [line.strip() for line in text.splitlines() if re.search(r"(?i)transient op started", line)]
+    return faults
+
+
 def simulate(name, folder, header, netlist, overrides=None):
     """Run one deck of benches/model in its own folder and return its log."""
     folder = pathlib.Path(folder) / name
@@ -208,9 +216,9 @@ def simulate(name, folder, header, netlist, overrides=None):
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
     log = result.stdout + result.stderr
     (folder / "run.log").write_text(log)
-    failed = FAILED.findall(log)
+    failed = log_faults(log)
     if result.returncode or failed:
-        lines = "; ".join(line.strip() for line, _ in failed[:3]) or f"exit code {result.returncode}"
+        lines = "; ".join(failed[:3]) or f"exit code {result.returncode}"
         raise BenchError(f"ngspice {name} failed: {lines} (see {folder / 'run.log'})")
     return log, folder
 
@@ -260,6 +268,8 @@ def dac_table(path):
         currents = [float(value) for value in measure.column(table, f"ib_{output}")]
         if min(currents) <= 0:
             raise BenchError(f"{path}: ib_{output} is not positive at every code")
+        if falls := [code for code in range(1, 64) if currents[code] <= currents[code - 1]]:
+            raise BenchError(f"{path}: ib_{output} does not rise at code {falls[0]}")
         found[output] = currents
     return found
 

@@ -91,6 +91,10 @@ class TableTest(unittest.TestCase):
         self.assertAlmostEqual(dac["t1"][32] / 37.5e-9, 1.0, delta=1e-9)
         self.assertAlmostEqual(dac["32"][0] / (7 * 100e-9 / 32 * 35 / 67), 1.0, delta=1e-9)
 
+    def test_dac_dip_fails(self):
+        with self.assertRaises(model_bench.BenchError):
+            model_bench.dac_table(CASES / "model_bias_dip.txt")
+
     def test_dac_short_fails(self):
         with self.assertRaises(model_bench.BenchError):
             model_bench.dac_table(CASES / "model_bias_short.txt")
@@ -115,6 +119,14 @@ class ParserTest(unittest.TestCase):
         for text in ("ota_cin_ff = 3x5\n", "ota_cin_ff = nan\n", "ota_cin_ff = 1\nota_cin_ff = 2\n"):
             with self.assertRaises(model_bench.BenchError):
                 model_bench.log_values(text, ["ota_cin_ff"])
+
+    def test_log_faults(self):
+        clean = "Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\nNote: Starting source stepping\n"
+        self.assertEqual(model_bench.log_faults(clean), [])
+        fallback = clean + "Warning: source stepping failed\nNote: Transient op started\nNote: Transient op finished successfully\n"
+        self.assertTrue(model_bench.log_faults(fallback))
+        self.assertTrue(model_bench.log_faults("Error: no such vector ota_g\n"))
+        self.assertTrue(model_bench.log_faults("doAnalyses: TRAN:  Timestep too small\n"))
 
     def test_model_results(self):
         text = "model: mode bench\nresult cutoff 32 1.002411e+04\nresult calibrated 31 31\n"

@@ -92,11 +92,14 @@ let out_t5 = vector(64)
 let out_rep = vector(64)
 let k = 0
 
-* Sweep every code
+* Sweep every code, each from its own operating point at reltol 1e-3
+* At 1e-4 Newton and every stepping method failed at code 38 at ss_cold, and the transient fallback
+* left the DAC off. reset restores the header's reltol, so it is set again after each one.
 echo "bias: 64 codes, 11 outputs"
 while k < 64
   alterparam code = $&k
   reset
+  option reltol=1e-3
   op
   let out_t1[k] = i(v.xl_t1.vsense)
   let out_12[k] = i(v.xl_12.vsense)

@@ -68,6 +68,8 @@ def main():
     names = ["code"] + [f"ib_{name}" for name in outputs]
     write("model_bias.txt", table(names, dac))
     write("model_bias_short.txt", table(names, dac[:63]))
+    dip = [row if row[0] != 38 else [38] + [current / 400 for current in row[1:]] for row in dac]
+    write("model_bias_dip.txt", table(names, dip))
 
 
 if __name__ == "__main__":
