@@ -178,3 +178,15 @@ Timestep too small and time reversal at iref
 
 Restart testbench past its time-out
    The restart testbench (11.4 ms of the whole circuit with the eight-cell replica) had not finished after the 20 minutes that the sign-off gave it, beside seven other runs, and a run of it alone (``signoff sim signoff/rutlaf.toml restart --corner tt --samples 0``) took about 33 minutes. That lone run met all four rows (4 searches, 76 cycles, code step 0, 9923.1 Hz). The cause is the one of the previous entry. With xtrtol at 7 and the rising supply, the same command at commit 7a11625 took 30981 time points and finished its transient in 18.7 minutes beside four to seven other runs, and it met the four rows with the same figures (4 searches, 76 cycles, code step 0, 9923.09 Hz). The time points are spread evenly over the four searches, so the run cannot be much shorter while it holds them, and its time-out is now 30 minutes, the most the sign-off allows.
+
+Real-number model
+-----------------
+
+Bias sweep at ss_cold left the DAC off at one code
+   The first ``make sweep`` (commit 9899991) stopped at ss_cold, where the model found a tail current of 0.09 nA at code 38. In the model bench's bias sweep at reltol 1e-4, Newton, gmin stepping and source stepping all failed at that code, and ngspice's transient fallback settled with the DAC off. The bench's log check had passed it, because it skips a failed stepping method as the block runner does. Each code is now solved at reltol 1e-3 (every code converges, and the currents move by 0.005% at most against 1e-4), the bench fails any run whose log shows the transient fallback, and it refuses a tail current that does not rise with the code.
+
+Strings in a case statement
+   The model's parameter reader first chose the parameter with a case statement on a string. Icarus 13 compiled it but failed at run time ("Net arg not a signal"), so no parameter was read. The reader now uses an if-else chain.
+
+A cell defined twice in the sign-off's netlist
+   The netlist that signoff gives a command bench holds replica_cell twice, once as a listed cell and once inside replica, which includes it. ngspice keeps the first definition, and the bench's netlist reader does the same.

@@ -33,7 +33,8 @@ class BenchError(Exception):
 
 
 def progress(text):
-    print(f"model: {text}", file=sys.stderr, flush=True)
+    sys.stderr.write(f"model: {text}\n")
+    sys.stderr.flush()
 
 
 # Netlists

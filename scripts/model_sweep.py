@@ -7,6 +7,7 @@ import csv
 import pathlib
 import subprocess
 import sys
+import threading
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import model_bench  # noqa: E402
@@ -21,11 +22,21 @@ class SweepError(Exception):
     """A corner whose parameters or sweep could not be made."""
 
 
+# Print whole lines only, since three corners report at once
+_printing = threading.Lock()
+
+
+def report(text, stream=sys.stdout):
+    with _printing:
+        stream.write(text + "\n")
+        stream.flush()
+
+
 def parameters(corner, out):
     """Make the corner's model parameters with the model bench itself, through signoff."""
     folder = out / corner
     command = ["signoff", "sim", "signoff/rutlaf.toml", "model", "--corner", corner, "--samples", "0", "-j", "1", "--out", str(folder)]
-    print(f"sweep: {corner}: {' '.join(command)}", flush=True)
+    report(f"sweep: {corner}: {' '.join(command)}")
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     (out / f"{corner}_signoff.log").write_text(done.stdout + done.stderr)
     path = folder / "spec" / "model" / corner / "model_parameters.txt"
@@ -38,7 +49,7 @@ def sweep(corner, path, out):
     """Cutoff at every code and the calibrated code, from the model alone."""
     folder = out / corner / "sweep"
     folder.mkdir(parents=True, exist_ok=True)
-    print(f"sweep: {corner}: model over 64 codes", flush=True)
+    report(f"sweep: {corner}: model over 64 codes")
     try:
         results = model_bench.run_model(folder, path, "sweep")
         cutoffs = {code: model_bench.result(results, "cutoff", code) for code in CODES}
@@ -63,7 +74,7 @@ def main():
     out.mkdir(parents=True, exist_ok=True)
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
     dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
-    print(f"sweep: commit {commit}{' with local changes' if dirty else ''}, {len(args.corners)} corners, {PARALLEL} at a time", flush=True)
+    report(f"sweep: commit {commit}{' with local changes' if dirty else ''}, {len(args.corners)} corners, {PARALLEL} at a time")
 
     # Run the corners three at a time
     found, failed = {}, []
@@ -72,12 +83,12 @@ def main():
             try:
                 corner, cutoffs, calibrated = job.result()
             except SweepError as error:
-                print(f"sweep: FAILED {error}", file=sys.stderr, flush=True)
+                report(f"sweep: FAILED {error}", sys.stderr)
                 failed.append(str(error))
                 continue
             found[corner] = (cutoffs, calibrated)
-            print(f"sweep: {corner}: code 0 {cutoffs[0]:.0f} Hz, code 32 {cutoffs[32]:.0f} Hz, code 63 {cutoffs[63]:.0f} Hz, "
-                  f"calibrated code {calibrated} {cutoffs[calibrated]:.0f} Hz", flush=True)
+            report(f"sweep: {corner}: code 0 {cutoffs[0]:.0f} Hz, code 32 {cutoffs[32]:.0f} Hz, code 63 {cutoffs[63]:.0f} Hz, "
+                   f"calibrated code {calibrated} {cutoffs[calibrated]:.0f} Hz")
     if failed:
         return 1
 
@@ -93,7 +104,7 @@ def main():
         for corner in args.corners:
             cutoffs, code = found[corner]
             writer.writerow([corner, code, f"{cutoffs[code]:.2f}"])
-    print(f"sweep: wrote {out / 'sweep.csv'} and {out / 'calibrated.csv'}", flush=True)
+    report(f"sweep: wrote {out / 'sweep.csv'} and {out / 'calibrated.csv'}")
     return 0
 
 
