@@ -183,7 +183,7 @@ Real-number model
 -----------------
 
 Bias sweep at ss_cold left the DAC off at one code
-   The first ``make sweep`` (commit 9899991) stopped at ss_cold, where the model found a tail current of 0.09 nA at code 38. In the model bench's bias sweep at reltol 1e-4, Newton, gmin stepping and source stepping all failed at that code, and ngspice's transient fallback settled with the DAC off. The bench's log check had passed it, because it skips a failed stepping method as the block runner does. Each code is now solved at reltol 1e-3 (every code converges, and the currents move by 0.005% at most against 1e-4), the bench fails any run whose log shows the transient fallback, and it refuses a tail current that does not rise with the code.
+   The first ``make sweep`` (commit 9899991) stopped at ss_cold, where the model found a tail current of 0.09 nA at code 38. In the model bench's bias sweep at reltol 1e-4, Newton, gmin stepping and source stepping all failed at that code, and ngspice's transient fallback settled with the DAC off. The bench's log check had passed it, because it skips a failed stepping method as the block runner does. Each code is now solved at reltol 1e-3 (every code converges, and the currents move by 0.005% at most against 1e-4), and the bench fails any run whose log shows the transient fallback.
 
 Strings in a case statement
    The model's parameter reader first chose the parameter with a case statement on a string. Icarus 13 compiled it but failed at run time ("Net arg not a signal"), so no parameter was read. The reader now uses an if-else chain.

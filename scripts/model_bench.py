@@ -259,7 +259,8 @@ def ota_table(path):
 
 
 def dac_table(path):
-    """{output: 64 currents} with every code once, in order."""
+    """{output: 64 currents} with every code once, in order. A current that falls with the code is kept,
+    because a DAC drawn wrong does that and the model must show it."""
     table = measure.read_table(path)
     codes = measure.column(table, "code")
     if [round(code) for code in codes] != list(range(64)):
@@ -269,8 +270,6 @@ def dac_table(path):
         currents = [float(value) for value in measure.column(table, f"ib_{output}")]
         if min(currents) <= 0:
             raise BenchError(f"{path}: ib_{output} is not positive at every code")
-        if falls := [code for code in range(1, 64) if currents[code] <= currents[code - 1]]:
-            raise BenchError(f"{path}: ib_{output} does not rise at code {falls[0]}")
         found[output] = currents
     return found
 

@@ -91,9 +91,10 @@ class TableTest(unittest.TestCase):
         self.assertAlmostEqual(dac["t1"][32] / 37.5e-9, 1.0, delta=1e-9)
         self.assertAlmostEqual(dac["32"][0] / (7 * 100e-9 / 32 * 35 / 67), 1.0, delta=1e-9)
 
-    def test_dac_dip_fails(self):
-        with self.assertRaises(model_bench.BenchError):
-            model_bench.dac_table(CASES / "model_bias_dip.txt")
+    def test_dac_dip_kept(self):
+        dac = model_bench.dac_table(CASES / "model_bias_dip.txt")
+        self.assertAlmostEqual(dac["t1"][38] / (12 * 100e-9 / 32 * 73 / 67 / 400), 1.0, delta=1e-9)
+        self.assertAlmostEqual(dac["t1"][39] / (12 * 100e-9 / 32 * 74 / 67), 1.0, delta=1e-9)
 
     def test_dac_short_fails(self):
         with self.assertRaises(model_bench.BenchError):
