@@ -197,12 +197,13 @@ def assemble(deck, header, netlist, overrides=None, pdk_root=None):
     return f"{title}\n.include {header}\n.include {netlist}\n{body}\n"
 
 
-FAILED = re.compile(r"(?im)^(?!\s*warning:.*stepping failed)(.*\b(error|failed|aborted|timestep too small|singular)\b.*)$")
+FAILED = re.compile(r"(?im)^(?!\s*warning:.*stepping failed)(.*\b(error|failed|aborted|timestep too small)\b.*)$")
 
 
 def log_faults(text):
-    """Lines of an ngspice log that void its results. A stepping method that fails is followed by the next,
-    but an operating point found only by the transient fallback may leave a block off or unsettled."""
+    """Lines of an ngspice log that void its results. A stepping method that fails, and a singular matrix
+    within it, are followed by the next method, but an operating point found only by the transient fallback
+    may leave a block off or unsettled."""
     faults = [line.strip() for line, _ in FAILED.findall(text)]
     faults += [line.strip() for line in text.splitlines() if re.search(r"(?i)transient op started", line)]
     return faults

@@ -122,7 +122,9 @@ class ParserTest(unittest.TestCase):
                 model_bench.log_values(text, ["ota_cin_ff"])
 
     def test_log_faults(self):
-        clean = "Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\nNote: Starting source stepping\n"
+        clean = ("Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\n"
+                 "Warning: singular matrix:  check node xdut.xcore.plate5\nWarning: True gmin stepping failed\n"
+                 "Note: Starting source stepping\nNote: Source stepping completed\n")
         self.assertEqual(model_bench.log_faults(clean), [])
         fallback = clean + "Warning: source stepping failed\nNote: Transient op started\nNote: Transient op finished successfully\n"
         self.assertTrue(model_bench.log_faults(fallback))
