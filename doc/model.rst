@@ -1,0 +1,258 @@
+Real-number model
+=================
+
+The real-number model (model/rutlaf_model.sv) describes the filter with its own equations, so that long records such as a sweep of every tuning code at every corner run in seconds instead of hours. It holds the tuning DAC, the leapfrog core, the output buffer and the calibration loop, with rtl/cal_sar.sv compiled in as it is. Every parameter comes from transistor simulations at the same corner, which the model testbench makes in one run.
+
+Equations
+---------
+
+Every voltage of the core is taken from vcm. OTA n drives its output node with
+
+.. code-block:: none
+
+    i(n) = G(n) (v(inp) - v(inm) + vos(n)) - gout(n) v(out)
+
+where G, gout and vos follow the OTA's tail current. The five node equations are those of the core's instance table (see Core):
+
+.. code-block:: none
+
+    C1 dv1/dt = i(t1) + i(12)       t1: vin, v1 -> v1      12: vcm, v2 -> v1
+    C2 dv2/dt = i(21) + i(23)       21: v1, vcm -> v2      23: vcm, v3 -> v2
+    C3 dv3/dt = i(32) + i(34)       32: v2, vcm -> v3      34: vcm, v4 -> v3
+    C4 dv4/dt = i(43) + i(45)       43: v3, vcm -> v4      45: vcm, v5 -> v4
+    C5 dv5/dt = i(54) + i(t5)       54: v4, vcm -> v5      t5: vcm, v5 -> v5
+    vout = vcm + buffer_gain v5 + buffer_offset
+
+The tail current of each OTA is the bias block's output for that OTA at the code in use, read from a table of all 64 codes. G, gout and vos are interpolated along the tail current in a table of the OTA.
+
+The core is advanced with fourth-order Runge-Kutta at a fixed step of at most 1 us, with vin taken as a straight line between steps. That straight line sets the error. Against the exact prototype the model's cutoff reads 0.006% low at 10 kHz, and the error falls with the square of the step (0.0009% at 0.5 us). The -3 dB point is found from the model's own response. A sine at each trial frequency settles for 14 time constants of the slowest pole pair, and its gain is then taken by correlation over two whole periods against the gain at DC. Sixteen halvings of the interval on a log scale, then a log-linear interpolation in the last one, give the crossing.
+
+The calibration loop is cal_sar driving the two models below, on a 32.768 kHz clock. The replica integrates the current of one cell into one Ci, since the eight cells are alike and their top plates are joined. Its state is advanced by the exact solution at every edge of az, intg and rep_on and every 50 ns, so the switching instants are exact. The top plate is emptied during az, set to vthr for the window after az falls, lifted by vthr when run sets and the bottom plate rises, and then driven by the OTA, as in replica_cell.
+
+Replica and comparator
+~~~~~~~~~~~~~~~~~~~~~~
+
+The logic testbench uses these two modules around cal_sar.
+
+.. list-table:: rutlaf_replica
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - rep_on
+     - input
+     - Cells powered. With it low the OTA gives no current
+   * - az
+     - input
+     - Auto-zero and reset. Empties Ci and clears the hold latch
+   * - intg
+     - input
+     - Integration window. Sets the hold latch and applies the step
+   * - gm, ci
+     - input
+     - One cell's G (S) and Ci (F)
+   * - vstep, vthr
+     - input
+     - Reference step and threshold (V)
+   * - offset
+     - input
+     - Input-referred offset left after auto-zero (V), added to v(gp) - v(gm)
+   * - ramp
+     - output
+     - Joined top plates (V)
+   * - step_gain, gout, vcm, window
+     - input, with defaults
+     - Step attenuation a (0.662), output conductance (0 S), level of zero output current (0.6 V), length of the reset window (4.2 us)
+
+.. list-table:: rutlaf_comparator
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - strobe
+     - input
+     - Decides on the rising edge
+   * - inp, inm
+     - input
+     - vthr and the ramp, in the order of the SPICE instance
+   * - offset
+     - input
+     - The value of inp - inm at which the decision flips (V), as comparator_offset measures it
+   * - decision
+     - output
+     - High when inp - inm exceeded offset at the last rising strobe, which makes cal_sar clear the bit under trial because G was too large. Unknown until the first strobe
+
+Parameters
+----------
+
+The model testbench is the command bench ``model`` in signoff/rutlaf.toml (scripts/model_bench.py). At each corner it runs the block decks of benches/model through the sign-off's header and netlist, reads the node capacitors from the extracted core, writes model_parameters.txt in its run folder, runs the model in Icarus and then the whole filter's AC on transistors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Source
+   * - G, gout and vos of the OTA at 14 tail currents from 8 nA to 60 nA
+     - benches/model/ota.sp, ota_bare with its output held at 0.6 V
+   * - Tail current of each of the 11 outputs at each of the 64 codes
+     - benches/model/bias.sp, outputs loaded with stand-in diodes
+   * - buffer_gain, buffer_offset and the buffer's input capacitance
+     - benches/model/buffer.sp, in unity feedback with 2 pF on vout
+   * - C1 to C5
+     - Each node's MIM (benches/model/mim.sp, at the size read from the extracted core), the extracted wiring on the node and its plate, two OTA inputs and two OTA outputs (ota.sp), and on node 5 the buffer's input and the top level's wire load
+   * - replica_ci, replica_step_gain
+     - Ci, Cs and Ca at their sizes in replica_cell (mim.sp), with a = 2 Cs / (Cs + Ca + Cin + the wiring on gp)
+   * - replica_offset, comparator_offset
+     - Set to zero, not simulated
+   * - Cutoff of the transistors at code 32
+     - benches/model/filter_ac.sp, the whole circuit with the code held, as the cal testbench does after calibration
+
+The model bench prints agreement_pct (the model's cutoff at code 32 against the transistors', in magnitude), tune_down_pct and tune_up_pct (the fall and rise of the G of OTA t1 from code 32 to code 0 and to code 63), and for reference the two cutoffs, the code that the model's own calibration picks and the model's cutoff at that code. A simulation that fails, an operating point that only the transient fallback found, or a table that is out of order stops the bench with no figure.
+
+Run one corner from the project root with::
+
+    signoff sim signoff/rutlaf.toml model --corner tt --samples 0 -j 1 --out build/sim/model_tt
+
+It takes about one minute on one core, most of it for the bias block's 64 operating points and the whole filter's AC.
+
+Results
+-------
+
+The figures below come from ``signoff sim signoff/rutlaf.toml model --corner CORNER --samples 0 -j 1 --out build/sweep/CORNER``, which ``make sweep`` ran at commit e04e875. The model's cutoff and the transistors' are both at code 32. The transistors are the whole circuit with the core extracted (wiring capacitance) and every other block from its schematic with junction areas and estimated wire loads. The calibrated code of the transistors is the whole-circuit cal testbench's, from the README's sign-off run at commit cb8caa1, and was not run here.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model, code 32
+     - Transistors, code 32
+     - agreement_pct (at most 2)
+     - tune_down_pct (at least 40)
+     - tune_up_pct (at least 40)
+     - Code, model
+     - Code, transistors
+   * - tt
+     - 10024 Hz
+     - 10074 Hz
+     - 0.50
+     - 47.6
+     - 45.9
+     - 31
+     - 31
+   * - ss_cold
+     - 10167 Hz
+     - 10149 Hz
+     - 0.18
+     - 47.5
+     - 45.6
+     - 30
+     - 31
+   * - ff_hot
+     - 9912 Hz
+     - 10011 Hz
+     - 0.99
+     - 46.5
+     - 45.3
+     - 32
+     - 31
+   * - ff_cold
+     - 11925 Hz
+     - 12016 Hz
+     - 0.76
+     - 47.7
+     - 46.1
+     - 20
+     - 20
+   * - tt_cold_smallcap
+     - 12064 Hz
+     - 12150 Hz
+     - 0.71
+     - 47.7
+     - 45.9
+     - 20
+     - 20
+   * - tt_hot_largecap
+     - 8136 Hz
+     - 8172 Hz
+     - 0.44
+     - 47.4
+     - 45.7
+     - 47
+     - 47
+
+Every row is met at every corner. The model reads low at five corners and high only at ss_cold. Its node capacitance holds the MIM, the extracted wiring (108 fF to 205 fF a node) and the OTA terminals, but not the series rppd, whose zero offsets the OTA's internal poles (see Core). Neither the zero nor the poles is in the model, and the rest of the difference most likely lies there, since it is largest at ff_hot, where the MIM and the rppd are both at their low corner. The calibrated codes agree within one code, which is one step of the search, although the model leaves the replica's compression (up to 0.9% at ss_cold, see Replica integrator) and both offsets out.
+
+Sweep of the tuning range
+-------------------------
+
+``make sweep`` runs the model bench at every corner through signoff, then the model alone over all 64 codes with that corner's parameters, three corners at a time. It writes build/sweep/sweep.csv (corner, code, f3db_hz, one row per corner and code) and build/sweep/calibrated.csv (corner, the code that the model's calibration picks, and its cutoff). It takes about nine minutes on three cores.
+
+The figures below come from ``make sweep`` at commit e04e875 (model only, with each corner's parameters from the model bench runs above). The cutoff rises with every code at every corner, by 2.7% to 2.9% a code at code 0 and 1.0% a code at code 63.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code 0
+     - Code 32
+     - Code 63
+     - Calibrated code
+     - Its cutoff
+   * - tt
+     - 5246 Hz
+     - 10024 Hz
+     - 14634 Hz
+     - 31
+     - 9875 Hz
+   * - ss_cold
+     - 5330 Hz
+     - 10167 Hz
+     - 14818 Hz
+     - 30
+     - 9866 Hz
+   * - ff_hot
+     - 5316 Hz
+     - 9912 Hz
+     - 14391 Hz
+     - 32
+     - 9912 Hz
+   * - ff_cold
+     - 6241 Hz
+     - 11925 Hz
+     - 17429 Hz
+     - 20
+     - 9792 Hz
+   * - tt_cold_smallcap
+     - 6309 Hz
+     - 12064 Hz
+     - 17616 Hz
+     - 20
+     - 9908 Hz
+   * - tt_hot_largecap
+     - 4283 Hz
+     - 8136 Hz
+     - 11859 Hz
+     - 47
+     - 9939 Hz
+
+Every corner's cutoff range holds 10 kHz with room at both ends, the narrowest being tt_hot_largecap, whose code 63 reaches 11.9 kHz, and ff_cold and tt_cold_smallcap, whose code 0 reaches 6.2 kHz to 6.3 kHz. The first sweep, at commit 9899991, failed at ss_cold (see Design failures).
+
+Planted fault
+-------------
+
+tests/faults/dac_msb_units.patch draws the DAC's most significant bit (XB5 in circuits/bias.spice) with the 16 units of XB4 instead of 32, as a line copied from the bit below would be. Code 32 then carries 51 units instead of 67, so G falls by only about 31% from code 32 to code 0 and the DAC is no longer monotonic. The [[fault]] entry in signoff/rutlaf.toml names spec:tune_down, which it must fail.
+
+The check was run as signoff's faults check runs it, on a copy of the project at commit b498877 with the patch applied and the drawn core's GDS copied in (``signoff run signoff/rutlaf.toml --only =spec --items=tune_down -j 3`` in the copy). tune_down failed at all six corners, at 30.3% to 31.3% against its limit of 40%, so the fault is caught. The whole ``signoff run``, whose faults check also needs a clean run of every row, was not run.
+
+Not run
+-------
+
+- The model bench was not run with mismatch. Its rows name no samples, so signoff runs them at the six corners only.
+- The replica's and the comparator's offsets are set to zero in the model bench, because it does not simulate them. The nominal offsets are under 0.15 mV for the comparator and up to -117 uV for the replica (see the block records), which move the calibrated G by about 0.04% and 0.35% at most.
+- The replica's compression at the step and the leakage of its top plate are not in the model.
+- The series rppd of each node and the OTA's internal poles are not in the model (see Results).
+- The sweep was run at the six corners of the sign-off, not at the crossings ss_hot and the bcs and wcs variants of doc/crossings.rst.
+- Verilator was not used. Icarus runs one corner's sweep in about three minutes.
+- The whole signoff run, with the faults check and its clean run of every row, was not run. The fault was checked on a patched copy of the project (see above).
