@@ -1,7 +1,7 @@
 Real-number model
 =================
 
-The real-number model (model/rutlaf_model.sv) describes the filter with its own equations, so that long records such as a sweep of every tuning code at every corner run in seconds instead of hours. It holds the tuning DAC, the leapfrog core, the output buffer and the calibration loop, with rtl/cal_sar.sv compiled in as it is. Every parameter comes from transistor simulations at the same corner, which the model testbench makes in one run.
+The real-number model (model/rutlaf_model.sv) describes the filter with its own equations, so that long records such as a sweep of every tuning code at every corner run in minutes instead of days. It holds the tuning DAC, the leapfrog core, the output buffer and the calibration loop, with rtl/cal_sar.sv compiled in as it is. The parameters of the core, the DAC, the buffer and the replica's capacitors come from transistor simulations at the same corner, which the model testbench makes in one run.
 
 Equations
 ---------
@@ -25,7 +25,7 @@ where G, gout and vos follow the OTA's tail current. The five node equations are
 
 The tail current of each OTA is the bias block's output for that OTA at the code in use, read from a table of all 64 codes. G, gout and vos are interpolated along the tail current in a table of the OTA.
 
-The core is advanced with fourth-order Runge-Kutta at a fixed step of at most 1 us, with vin taken as a straight line between steps. That straight line sets the error. Against the exact prototype the model's cutoff reads 0.006% low at 10 kHz, and the error falls with the square of the step (0.0009% at 0.5 us). The -3 dB point is found from the model's own response. A sine at each trial frequency settles for 14 time constants of the slowest pole pair, and its gain is then taken by correlation over two whole periods against the gain at DC. Sixteen halvings of the interval on a log scale, then a log-linear interpolation in the last one, give the crossing.
+The core is advanced with fourth-order Runge-Kutta at a fixed step of at most 1 us, with vin taken as a straight line between steps. That straight line sets the error. Against the exact prototype the model's cutoff reads 0.006% low at 10 kHz, and the error falls with the square of the step (0.0009% at 0.5 us). The -3 dB point is found from the model's own response. A sine at each trial frequency settles for 14 time constants of the slowest pole pair, and its gain is then taken by correlation over two whole periods, against the gain at DC from a settled 10 mV step. Sixteen halvings of the interval on a log scale, then a log-linear interpolation in the last one, give the crossing.
 
 The calibration loop is cal_sar driving the two models below, on a 32.768 kHz clock. The replica integrates the current of one cell into one Ci, since the eight cells are alike and their top plates are joined. Its state is advanced by the exact solution at every edge of az, intg and rep_on and every 50 ns, so the switching instants are exact. The top plate is emptied during az, set to vthr for the window after az falls, lifted by vthr when run sets and the bottom plate rises, and then driven by the OTA, as in replica_cell.
 

@@ -166,8 +166,13 @@ module rutlaf_model (
   real   value;
   logic  loaded = 1'b0;
 
-  initial begin
-    if (!$value$plusargs("model_parameters=%s", path)) $fatal(1, "rutlaf_model: no +model_parameters=FILE");
+  // Stay idle without a parameter file, so that a testbench that compiles this file for the replica and
+  // comparator alone can leave rutlaf_model as an unused top level. Using it then stops the run.
+  always @(posedge tick or posedge en)
+    if (!loaded) $fatal(1, "rutlaf_model: used with no parameters; give +model_parameters=FILE");
+
+  initial begin : load
+    if (!$value$plusargs("model_parameters=%s", path)) disable load;
     file = $fopen(path, "r");
     if (file == 0) $fatal(1, "rutlaf_model: cannot open %s", path);
     line = 0;

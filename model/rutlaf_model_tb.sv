@@ -76,6 +76,7 @@ module rutlaf_model_tb;
     settled = vout - model.vcm;
   endtask
 
+  // Gain at DC, from a step that settles each way
   task automatic dc_gain(output real gain);
     real low, high;
     settle(model.vcm, low);
@@ -154,7 +155,7 @@ module rutlaf_model_tb;
 
   always #(0.5e9 * CLOCK_PERIOD) clk = !clk;
 
-  // Cutoff at one code, each step reported
+  // Report the cutoff at one code
   task automatic report_cutoff(input int at);
     real frequency;
     held_code = at;
@@ -170,6 +171,7 @@ module rutlaf_model_tb;
     void'($value$plusargs("step_limit=%f", step_limit));
     $display("model: mode %s, step at most %g s", mode, step_limit);
     #1;
+    if (!model.loaded) $fatal(1, "model: no parameters were read");
 
     if (mode == "bench") begin
       held_code = 0;
