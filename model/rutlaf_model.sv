@@ -9,6 +9,8 @@
 // The state is advanced on every input edge and every STEP, each time by the exact solution for
 // inputs held since the last advance. Edges are therefore exact, and the ramp as seen from outside
 // is at most STEP old, while the OTA idles between intg and the next az.
+// A ramp that ends below vthr (gm too large) makes the comparator's decision high, and cal_sar then
+// clears the bit under trial.
 module rutlaf_replica #(
   parameter real STEP = 50e-9            // s
 ) (
