@@ -5,8 +5,10 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 PDK_ROOT ?= /opt/pdk
 CORNER ?= tt
 BUILD := build
+SIGNOFF_FOLDER ?= $(BUILD)/signoff/rutlaf
+SWEEP ?=
 
-.PHONY: all rtl layout rules picture cal test cases blocks crossings drift mismatch-split signoff clean
+.PHONY: all rtl layout rules picture plots cal test cases blocks crossings drift mismatch-split signoff clean
 
 all: rtl layout
 
@@ -33,6 +35,10 @@ rules: $(BUILD)/layout/core.gds
 # Draw the picture of the core for the documents
 picture: $(BUILD)/layout/core.gds
 	$(KLAYOUT_PYTHON) scripts/layout_png.py $< doc/blocks/layout.png 900
+
+# Draw the datasheet's curves from a sign-off run, and the model's sweep when SWEEP names it
+plots:
+	$(PYTHON) scripts/datasheet_plots.py $(SIGNOFF_FOLDER) --out doc/datasheet $(if $(SWEEP),--sweep $(SWEEP))
 
 # Calibrate and print the response at one corner
 cal: rtl
