@@ -1,0 +1,506 @@
+Rutlaf datasheet
+================
+
+Rutlaf is an anti-alias filter for the sensor input of a low-power microcontroller on IHP SG13G2. It is a fifth-order low-pass with 0.1 dB of Chebyshev ripple and a 10 kHz cutoff, built as an OTA-C leapfrog of a doubly terminated LC ladder, so its passband gain is one half. Ten subthreshold OTAs and five 8 pF MIM capacitors form the core, and a unity-gain buffer drives your ADC from the last node. The filter tunes itself when you enable it. A replica integrator of eight cells, a StrongARM comparator and a successive-approximation loop (cal_sar) choose a 6-bit code for the one current from which every transconductance is ratioed. Once done is high you can stop the clock, and the filter runs in continuous time from 1.2 V.
+
+Block diagram
+-------------
+
+::
+
+                      vcm                                   node 5
+  vin --10k--> +----------------------- core ---------------------+--> buffer --> vout --> ADC, 2 pF
+               |  t1  12  21  23  32  34  43  45  54  t5   (ten OTAs)
+               |  C1 to C5, 8 pF each, point-symmetric about C3
+               +-------------------------^------------------------+
+                                         | ten tail currents (12 : 10 : 7 units)
+  iref --> bias: mirror, 6-bit DAC, bank +------> ib_rep1..8 --> replica: eight cells (ota, Ci 8 pF)
+                 ^                       |                         |  joined ramp
+                 | code[5:0]             +--> vcm_ref <-- vthr     v
+                 |                                             comparator
+  clk, en --> cal_sar (SystemVerilog) <--------- decision ---------+
+                 |
+                 +--> done, code[5:0]
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 76
+
+   * - Port
+     - Direction
+     - Description
+   * - vin
+     - input
+     - Signal about a 0.6 V common mode, from a source of 10 kOhm.
+   * - vout
+     - output
+     - Filtered signal about 0.6 V, buffered. It drives the sampling capacitor of your ADC under the conditions of `Driving the ADC`_, and it is held at vdd while en is low.
+   * - iref
+     - input
+     - 100 nA into the IP. The testbenches give its source 1 pF of output and wire capacitance.
+   * - vstep
+     - input
+     - 50 mV reference step, from 1 kOhm or less.
+   * - vthr
+     - input
+     - 400 mV comparison threshold, from about 10 kOhm or less. The common mode vcm is 1.5 vthr.
+   * - clk
+     - input
+     - 32.768 kHz clock. It must run without a stop from the rise of en until done rises, and it may stop after that.
+   * - en
+     - input
+     - High to run. Low powers the IP down and clears the logic at once. It must be low while vdd rises.
+   * - done
+     - output
+     - High once calibration is over.
+   * - code[5:0]
+     - output
+     - The tuning code that calibration chose, held while en stays high.
+   * - vdd, vss
+     - supply
+     - 1.2 V (1.08 V to 1.32 V) and ground. The IP is specified from 0 C to 70 C.
+
+Operating the filter
+--------------------
+
+Start-up
+~~~~~~~~
+
+Hold en low while vdd rises, because en low is the only reset of the logic. A part powered up with en tied high never clears cal_sar, which can then start in any state. The testbenches raise vdd, the references and the DC level of vin together from 0 V in 5 us, with en low, and raise en at 20 us.
+
+Raise en with clk already running. The logic holds the replica in reset for eight clock periods while vcm settles, then decides one bit of the code every eleven periods, from the most significant bit down. done rises 76 clock periods after en (cal_cycles in `Results`_). Keep clk running until then. After done rises you may stop clk, and the code stays as it is until en falls.
+
+If clk stops between the rise of en and done, one integration window is stretched. The search then ends on a wrong code and done still rises on time, so nothing shows the error. Take en low and then high again, with clk running, to calibrate anew. A fall of en clears the search at once, and the next rise starts a whole search from the first bit.
+
+Recalibration
+~~~~~~~~~~~~~
+
+Calibration removes the spread of process, supply and temperature present at start-up, and the code is then held. The cutoff moves when the temperature or the supply moves afterwards. In weak inversion each G is its held tail current over n UT, and UT grows with temperature, while the uncascoded PMOS load mirrors make G follow the supply. Calibrate again (en low, then high, with clk running until done) whenever the temperature has moved by more than 10 K or the supply by more than 100 mV since the last calibration. The drift with the code held, measured with the core extracted, is recorded in doc/drift.rst together with the reason for those two bounds.
+
+Driving the ADC
+~~~~~~~~~~~~~~~
+
+vout is the output of a unity-gain buffer, so the ADC's sampling capacitor never loads the filter itself. The buffer settles the charge that each sample takes within the track window. Keep to these conditions:
+
+==============================================  =====================
+Condition                                       Value
+==============================================  =====================
+Sampling capacitor                              2 pF at most
+Sampling rate                                   40 kS/s at most
+Track window                                    2 us at least
+Capacitor between windows                       keeps its last sample
+==============================================  =====================
+
+The sampled_response row in `Results`_ compares the gain at 8 kHz over that at 1 kHz, with a 2 pF capacitor switched onto vout for 2 us at 40 kS/s, against the same with a fixed 2 pF. The capacitor in that testbench keeps its last sample between windows. An ADC that empties its capacitor before each window has not been simulated. The buffer's phase margin is judged with 0 and 2 pF on vout, so vout may also be left unloaded.
+
+Power-down
+~~~~~~~~~~
+
+With en low every block is off. The five filter nodes and vout are held at vdd through long PMOS switches, so that every node has a defined level, and the logic holds the replica in reset. No row judges the supply current with en low. The output buffer's leakage in that state is given in doc/blocks/buffer.rst.
+
+Results
+-------
+
+Every figure below was printed by one CI run, ``.ci/run`` on a clean clone of commit cb8caa1. That commit's circuits and testbenches are unchanged in the commit that this datasheet describes. Two sign-off runs inside it made the figures:
+
+==========  ==========================================  ===========================================
+Run         Command                                     Verdict
+==========  ==========================================  ===========================================
+rutlaf      ``signoff run signoff/rutlaf.toml``         SIGNOFF OPEN (the rows of signoff/pending)
+core        ``signoff run signoff/core.toml``           SIGNOFF PASS (DRC, LVS, extraction and f3db)
+==========  ==========================================  ===========================================
+
+The source of each figure is one of these:
+
+- **Extracted core.** The whole circuit, with the core as drawn and extracted (wiring capacitance), every other block as its schematic with junction areas and estimated wire loads, the kit's cells at the logic interface, and cal_sar co-simulated in Icarus. The cal, thd, noise, sampler and restart testbenches hold it.
+- **Schematic.** One block's testbench on its schematic, with junction areas and estimated wire loads and no layout. The three loop testbenches are of this kind.
+- **Model.** The real-number SystemVerilog model. It is not built yet, so no figure comes from it.
+
+signoff's own summary (spec/table.md and spec/values.csv of the rutlaf run) labels every row "on the schematic", although each deck of the cal, thd, noise, sampler and restart testbenches in that run holds the core extracted by Magic. The source column below follows the decks.
+
+The corners are those of the specification (tt, ss_cold, ff_hot) and three of the project's own, defined in signoff/rutlaf.toml: ff at 1.32 V and 0 C (ff_cold), and tt at 0 C with the small MIM (tt_cold_smallcap) and at 70 C with the large MIM (tt_hot_largecap), the ends of the tuning range. A row with fewer corners is judged there alone, and a figure in italics was printed by the testbench at a corner where no row judges it. Mismatch rows use 16 samples with fixed seeds at tt. Rows marked stretch are printed and gate nothing.
+
+Cutoff and calibration
+~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 9 9 9 9 9 9 10
+
+   * - Row (figure)
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - ff_cold
+     - tt_cold_smallcap
+     - tt_hot_largecap
+     - Source, run
+   * - f3db, -3 dB frequency after calibration (cal.f3db_hz, Hz)
+     - 9500 to 10500
+     - 9923
+     - 10003
+     - 9866
+     - 9877
+     - 10002
+     - 9953
+     - extracted core, rutlaf
+   * - f3db of the core's own sign-off (cal.f3db_hz, Hz)
+     - 9500 to 10500
+     - 9923
+     - 10003
+     - 9865
+     -
+     -
+     -
+     - extracted core, core
+   * - f3db_mismatch, every one of 16 samples (Hz)
+     - 9500 to 10500
+     - 9614 to 10263, sigma 202
+     -
+     -
+     -
+     -
+     -
+     - extracted core, rutlaf
+   * - f3db_2pct, stretch (Hz)
+     - 9800 to 10200
+     - met at every corner by the f3db figures
+     -
+     -
+     -
+     -
+     -
+     - extracted core, rutlaf
+   * - f3db_2pct_mismatch, stretch, 16 samples (Hz)
+     - 9800 to 10200
+     - **missed**, 6 of 16 samples outside
+     -
+     -
+     -
+     -
+     -
+     - extracted core, rutlaf
+   * - f3db_uncal, stretch, at code 32 before calibration (cal.f3db_uncal_hz, Hz)
+     - reported
+     - 10071
+     - 10146
+     - 10011
+     - 12016
+     - 12146
+     - 8170
+     - extracted core, rutlaf
+   * - Calibrated code, printed by the cal testbench
+     -
+     - *31*
+     - *31*
+     - *31*
+     - *20*
+     - *20*
+     - *47*
+     - extracted core, rutlaf
+   * - cal_cycles, clock periods from en to done (cal.cycles)
+     - 6 to 80
+     - 76
+     - 76
+     - 76
+     - 76
+     - 76
+     - 76
+     - extracted core, rutlaf
+   * - restart_searches, searches ended in the restart run
+     - 4
+     - 4
+     -
+     -
+     -
+     -
+     -
+     - extracted core, rutlaf
+   * - restart_cycles, worst periods from the last en rise to done
+     - 6 to 80
+     - 76
+     -
+     -
+     -
+     -
+     -
+     - extracted core, rutlaf
+   * - restart_code, largest code step from the first search (codes)
+     - 1 at most
+     - 0
+     -
+     -
+     -
+     -
+     -
+     - extracted core, rutlaf
+   * - restart_f3db, -3 dB frequency after the last search (Hz)
+     - 9500 to 10500
+     - 9923
+     -
+     -
+     -
+     -
+     -
+     - extracted core, rutlaf
+
+The restart run raises en five times. The first search ends and the clock stops, en is low for 100 us, and the second search ends. The third is cut by a clock stop inside its first integration window and is followed by en low and high, and the fifth is cut by 15 us of en low inside its first trial. Over the 16 mismatch samples calibration chose codes 28 to 35 and took 76 periods in every sample. The 2% stretch row misses. The spread that calibration cannot see is led by the core's own OTAs (doc/mismatch.rst), and the nominal part calibrates one step below code 32.
+
+Response
+~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 9 9 9 9 9 9 10
+
+   * - Row (figure)
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - ff_cold
+     - tt_cold_smallcap
+     - tt_hot_largecap
+     - Source, run
+   * - ripple, passband ripple from DC to 8 kHz (cal.ripple_db, dB)
+     - 0.5 at most
+     - 0.20
+     - 0.14
+     - 0.43
+     - 0.37
+     - 0.29
+     - 0.11
+     - extracted core, rutlaf
+   * - attenuation at 30 kHz below the DC gain (cal.atten_30k_db, dB)
+     - 45 at least
+     - 60.7
+     - 60.1
+     - 61.2
+     - 61.0
+     - 60.4
+     - 60.4
+     - extracted core, rutlaf
+   * - gain_1k_tt and gain_1k, gain of a 1 kHz tone (cal.gain_1k_db, dB)
+     - -6.3 to -5.75 at tt, -7 to -5 at every corner
+     - -6.12
+     - -6.13
+     - -6.11
+     - -6.11
+     - -6.11
+     - -6.13
+     - extracted core, rutlaf
+   * - thd, THD of a 100 mV peak-to-peak tone at 1 kHz (thd.thd_db, dB)
+     - -40 at most
+     - -48.9
+     - -47.9
+     - -50.9
+     - -47.1
+     - -48.3
+     - -49.8
+     - extracted core, rutlaf
+   * - sampled_response, sampled gain at 8 kHz over 1 kHz less the fixed-load gain (sampler.droop_db, dB)
+     - -0.1 to 0.1
+     - +0.052
+     - +0.056
+     - +0.064
+     -
+     -
+     -
+     - extracted core, rutlaf
+
+The gain rows are judged at the corners only. Over the 16 mismatch samples the gain of a 1 kHz tone spreads from -6.99 dB to -5.51 dB, because it is set by ratios of different OTAs, which calibration does not touch (doc/mismatch.rst). The sampler's tone runs solve their operating point at a reltol of 1e-3, which adds about 0.04 dB to each sampled_response figure (doc/failures.rst).
+
+Noise, power and offset
+~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 9 9 9 9 9 9 10
+
+   * - Row (figure)
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - ff_cold
+     - tt_cold_smallcap
+     - tt_hot_largecap
+     - Source, run
+   * - noise, integrated output noise from 100 Hz to 20 kHz, from .noise (noise.noise_uv, uV rms)
+     - 250 at most, at tt
+     - 173.7
+     -
+     -
+     -
+     -
+     -
+     - extracted core, rutlaf
+   * - power, supply power after calibration with the clock stopped (cal.power_uw, uW)
+     - 3.6 at most, at tt
+     - 2.97
+     - *2.64*
+     - *3.52*
+     - *3.06*
+     - *2.73*
+     - *3.34*
+     - extracted core, rutlaf
+   * - offset_mismatch, stretch, untrimmed output offset at 0.6 V, every one of 16 samples (cal.offset_mv, mV)
+     - 10 at most
+     - 7.10 worst sample
+     -
+     -
+     -
+     -
+     -
+     - extracted core, rutlaf
+   * - Output offset at 0.6 V of the nominal part, printed by the cal testbench (mV)
+     -
+     - *3.25*
+     - *2.00*
+     - *8.14*
+     - *3.99*
+     - *2.81*
+     - *4.33*
+     - extracted core, rutlaf
+
+The noise is that of the filter with the clock stopped, which is how it runs once calibrated. The power is measured from 100 us after done to the end of the run, with a 1 kHz tone at the input. It rises with the code and at the fast, hot corner, where no row judges it. The offset_mismatch row is met at tt. Note that the nominal part at ff_hot already has 8.14 mV of offset, and that no mismatch sample was run away from tt.
+
+Stability
+~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 9 9 9 9 9 9 10
+
+   * - Row (figure)
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - ff_cold
+     - tt_cold_smallcap
+     - tt_hot_largecap
+     - Source, run
+   * - vcm_phase_margin, vcm_ref's loop (vcm_loop.phase_margin_deg, degrees)
+     - 60 at least
+     - 85.4
+     - 85.8
+     - 85.1
+     - 84.8
+     - 84.8
+     - 85.9
+     - schematic, rutlaf
+   * - replica_phase_margin, the replica in auto-zero (replica_loop.phase_margin_deg, degrees)
+     - 60 at least
+     - 88.3
+     - 88.4
+     - 88.2
+     - 88.1
+     - 88.1
+     - 88.5
+     - schematic, rutlaf
+   * - buffer_phase_margin, the worse of 0 and 2 pF on vout (buffer_loop.phase_margin_deg, degrees)
+     - 60 at least
+     - 69.5
+     - 70.1
+     - 69.1
+     - 67.8
+     - 67.6
+     - 71.4
+     - schematic, rutlaf
+
+Model, logic and flow
+~~~~~~~~~~~~~~~~~~~~~
+
+These rows have not been measured yet, because the real-number model, the logic testbench, the reset test and the flow script that print their figures are not built. They stand in signoff/pending, and they will be filled in here from the first run that prints them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 22 38
+
+   * - Row (figure)
+     - Limit
+     - Status
+   * - model_agreement, model cutoff against the transistors at the same code (model.agreement_pct, %)
+     - 2 at most, in magnitude, at every corner
+     - not yet measured, the model is not built
+   * - tune_down, fall of transconductance from the centre code to code 0 (model.tune_down_pct, %)
+     - 40 at least, at every corner
+     - not yet measured, the model is not built
+   * - tune_up, rise of transconductance from the centre code to code 63 (model.tune_up_pct, %)
+     - 40 at least, at every corner
+     - not yet measured, the model is not built
+   * - logic_failures, failed cases of the self-checking logic testbench (logic_bench.failures)
+     - 0, at tt
+     - not yet measured, the logic testbench is not built
+   * - logic_cases, cases run by that testbench (logic_bench.cases)
+     - 64 at least, at tt
+     - not yet measured, the logic testbench is not built
+   * - reset_unknowns, outputs unknown after reset in Icarus (logic_reset.unknown_outputs)
+     - 0, at tt
+     - not yet measured, the reset test is not built
+   * - reset_outputs, outputs that the reset test examined (logic_reset.outputs_checked)
+     - 8 at least, at tt
+     - not yet measured, the reset test is not built
+   * - flow_violations, routing violations of cal_sar in the stock flow (flow.violations)
+     - 0, at tt
+     - not yet measured, the flow script is not written
+   * - flow_setup_slack, worst setup slack at the slow and fast corners with a 5% derate (flow.setup_slack_ns, ns)
+     - 0 at least, at tt
+     - not yet measured, the flow script is not written
+   * - flow_hold_slack, worst hold slack at the slow and fast corners with a 5% derate (flow.hold_slack_ns, ns)
+     - 0 at least, at tt
+     - not yet measured, the flow script is not written
+
+The flow rows sit at tt in the sign-off, while the flow times its own slow and fast corners.
+
+Curves
+------
+
+Calibrated response
+~~~~~~~~~~~~~~~~~~~
+
+.. figure:: datasheet/response.png
+   :width: 100%
+
+   Gain from vin to vout with 2 pF on vout after calibration, the final code held, at the six corners. The dotted lines mark 30 kHz and 8 kHz, and the grey band is the cutoff's window from 9.5 kHz to 10.5 kHz. Extracted core, from the cal testbench's AC run (spec/cal/CORNER/cal_ac.txt) of the rutlaf run at cb8caa1.
+
+Output noise density
+~~~~~~~~~~~~~~~~~~~~
+
+.. figure:: datasheet/noise.png
+   :width: 70%
+
+   Output noise density at vout at tt after calibration, from .noise with the code held. The grey band is the integration band from 100 Hz to 20 kHz. Extracted core, from the noise testbench (spec/noise/tt/noise.txt) of the rutlaf run at cb8caa1.
+
+Core layout
+~~~~~~~~~~~
+
+.. figure:: blocks/layout.png
+   :width: 60%
+
+   The core as drawn by ``make layout`` and pictured by ``make picture`` at commit 1ffa917, the last commit to change layout/core.tcl or the core's netlists. It is the layout that the runs above extracted. The floorplan is described in doc/blocks/layout.rst.
+
+Drawing the curves
+~~~~~~~~~~~~~~~~~~
+
+``scripts/datasheet_plots.py`` draws the response and the noise from the output folder of a sign-off run of signoff/rutlaf.toml, and ``make plots`` runs it on build/signoff/rutlaf, which ``make signoff`` fills::
+
+    make signoff
+    make plots
+
+The PNG files in doc/datasheet were drawn by the same script from the output folder of the rutlaf run above. ``make plots SIGNOFF_FOLDER=FOLDER`` draws from another run. The script needs Matplotlib, which CI does not install, so CI draws no curve. It stops with an error, and draws nothing, when a corner's response, the noise record or the sweep named below is missing or cannot be read.
+
+``make plots SWEEP=build/sweep/sweep.csv`` also draws the cutoff against code from the model's sweep (columns corner, code and f3db_hz) into doc/datasheet/cutoff_code.png. That sweep does not exist yet, so this datasheet shows no such curve.
+
+What was not run
+----------------
+
+- No figure comes from the model, the logic testbench, the reset test or the flow, which are not built.
+- The mismatch rows ran at tt only, and the drift was measured at tt only, with a constant iref.
+- Only the core is drawn. The bias block, vcm_ref, the replica, the comparator and the buffer are simulated as schematics, and the three loop testbenches hold no layout.
+- No ADC that empties its capacitor before each window, and no supply current with en low, was simulated in the sign-off.
