@@ -18,63 +18,52 @@ Rutlaf is a self-tuning anti-alias filter for the sensor input of a low-power mi
                  +--> done, code[5:0]
 ```
 
-## Ports
-
-| Port | Direction | Description |
-|---|---|---|
-| vin | in | Signal about 0.6 V from a 10 kOhm source |
-| vout | out | Filtered output, buffered. It drives the ADC's sampling capacitor of 2 pF or less. The ADC may sample at up to 40 kS/s with a track window of 2 us or more, and should keep its last sample between windows |
-| iref | in | 100 nA reference current into the IP (the testbenches give its source 1 pF of output and wire capacitance) |
-| vstep | in | 50 mV reference step, from 1 kOhm or less |
-| vthr | in | 400 mV comparison threshold, from about 10 kOhm or less |
-| clk | in | 32.768 kHz clock. It must run without a stop from en rising until done rises, and may stop after that |
-| en | in | High to run. Hold en low while vdd rises: en low is the logic's only reset. Raising en starts a calibration |
-| done | out | High once calibration is over, 76 clock cycles after en rises |
-| code[5:0] | out | The tuning code that calibration chose, held while en stays high |
-| vdd, vss | supply | 1.2 V (1.08 V to 1.32 V) and ground, 0 C to 70 C |
-
-The cutoff drifts by about 0.27% per kelvin and 2.3% per 100 mV of supply with the code held: calibrate again (en low, then high) after a change of more than 10 K or 100 mV (doc/drift.rst).
+The datasheet, doc/datasheet.rst, is the guide for using the IP. It gives the ports, the start-up and recalibration rules, the conditions under which vout drives your ADC, every figure at every corner, and the curves.
 
 ## Results
 
-Every figure below comes from transistors: the core as drawn and extracted (wiring capacitance), every other block from its schematic with junction areas and estimated wire loads, kit cells at the logic interface, and the calibration logic co-simulated in Icarus. None comes from the model, which is not built yet. They were printed by `signoff run signoff/rutlaf.toml` inside `.ci/run` on a clean clone of commit cb8caa1, whose circuits and testbenches are those of this commit. The run at 5b4a3e8, before the testbenches shared their supply file, printed the same figures. Values are given for the corners tt, ss_cold, ff_hot, ff_cold, tt_cold_smallcap and tt_hot_largecap in that order. The last three are the project's own corners: ff at 1.32 V and 0 C, and tt at 0 C with the small MIM and at 70 C with the large MIM, the ends of the tuning range. Every whole-circuit testbench starts with the supply, the references and the input's DC level rising from 0 V in 5 us with en low, as at power-up.
+The figures below are the worst over the corners that each row is judged at. They were printed by one CI run, `.ci/run` on a clean clone of commit cb8caa1, whose circuits and testbenches are those of this commit. Inside it, `signoff run signoff/rutlaf.toml` ended SIGNOFF OPEN, with every failure on the list in `signoff/pending`, and `signoff run signoff/core.toml` ended SIGNOFF PASS. The corners are tt, ss_cold and ff_hot and the project's own ff_cold, tt_cold_smallcap and tt_hot_largecap, defined in signoff/rutlaf.toml.
 
-| Figure | Value | Limit | Corners |
+The source column says what was simulated. "Extracted core" is the whole circuit with the core as drawn and extracted (wiring capacitance), every other block as its schematic with junction areas and estimated wire loads, and the calibration logic co-simulated in Icarus. "Schematic" is one block's testbench on its schematic. No figure comes from the model yet.
+
+| Figure (row) | Worst | Limit | Source, run |
 |---|---|---|---|
-| -3 dB frequency after calibration (cal.f3db_hz) | 9923, 10003, 9866, 9877, 10002, 9953 Hz | 9500 to 10500 Hz | all six |
-| -3 dB frequency at code 32 (cal.f3db_uncal_hz) | 10071, 10146, 10011, 12016, 12146, 8170 Hz | reported | all six |
-| Calibrated code | 31, 31, 31, 20, 20, 47 | | all six |
-| -3 dB frequency in mismatch, 16 samples (cal.f3db_hz) | 9614 to 10263 Hz, sigma 202 Hz | 9500 to 10500 Hz (2% as a stretch: 6 outside) | tt |
-| Clock cycles from en to done (cal.cycles) | 76 at every corner and in every sample | 80 at most | all six |
-| Gain of a 1 kHz tone (cal.gain_1k_db) | -6.12, -6.13, -6.11, -6.11, -6.11, -6.13 dB | -6.3 to -5.75 dB at tt, -7 to -5 dB | all six |
-| Passband ripple to 8 kHz (cal.ripple_db) | 0.20, 0.14, 0.43, 0.37, 0.29, 0.11 dB | 0.5 dB at most | all six |
-| Attenuation at 30 kHz (cal.atten_30k_db) | 60.7, 60.1, 61.2, 61.0, 60.4, 60.4 dB | 45 dB at least | all six |
-| Supply power, clock stopped (cal.power_uw) | 2.97 uW at tt (2.64, 3.52, 3.06, 2.73, 3.34 uW elsewhere) | 3.6 uW at most, at tt | all six |
-| Output offset at 0.6 V (cal.offset_mv), same 16 samples | 7.10 mV worst of 16 samples at tt | 10 mV at most (stretch) | tt |
-| THD, 100 mV p-p at 1 kHz (thd.thd_db) | -48.9, -47.9, -50.9, -47.1, -48.2, -49.8 dB | -40 dB at most | all six |
-| Output noise, 100 Hz to 20 kHz (noise.noise_uv) | 173.7 uV rms | 250 uV at most, at tt | tt |
-| Phase margin of the vcm loop (vcm_loop.phase_margin_deg) | 85.4, 85.8, 85.1, 84.8, 84.8, 85.9 degrees | 60 degrees at least | all six |
-| Phase margin of the replica in auto-zero (replica_loop.phase_margin_deg) | 88.3, 88.4, 88.2, 88.1, 88.1, 88.5 degrees | 60 degrees at least | all six |
-| Phase margin of the buffer, worse of 0 and 2 pF (buffer_loop.phase_margin_deg) | 69.5, 70.1, 69.1, 67.8, 67.6, 71.4 degrees | 60 degrees at least | all six |
-| Sampled gain at 8 kHz less the fixed-load gain (sampler.droop_db) | +0.052, +0.056, +0.064 dB (about 0.04 dB of it from reltol 1e-3, see doc/failures.rst) | 0.1 dB in magnitude | tt, ss_cold, ff_hot |
+| -3 dB frequency after calibration (f3db) | 9866 Hz at ff_hot | 9500 to 10500 Hz | extracted core, rutlaf |
+| The same in the core's own sign-off (f3db) | 9865 Hz at ff_hot | 9500 to 10500 Hz | extracted core, core |
+| The same over 16 mismatch samples (f3db_mismatch) | 9614 Hz, sample 8 at tt | 9500 to 10500 Hz | extracted core, rutlaf |
+| The same within 2% (f3db_2pct_mismatch, stretch) | missed, 6 of 16 samples outside | 9800 to 10200 Hz | extracted core, rutlaf |
+| Passband ripple to 8 kHz (ripple) | 0.43 dB at ff_hot | 0.5 dB at most | extracted core, rutlaf |
+| Attenuation at 30 kHz (attenuation) | 60.1 dB at ss_cold | 45 dB at least | extracted core, rutlaf |
+| THD, 100 mV p-p at 1 kHz (thd) | -47.1 dB at ff_cold | -40 dB at most | extracted core, rutlaf |
+| Output noise, 100 Hz to 20 kHz (noise) | 173.7 uV rms at tt | 250 uV at most, at tt | extracted core, rutlaf |
+| Supply power, clock stopped (power) | 2.97 uW at tt | 3.6 uW at most, at tt | extracted core, rutlaf |
+| Clock cycles from en to done (cal_cycles) | 76 | 80 at most | extracted core, rutlaf |
+| Gain of a 1 kHz tone (gain_1k_tt, gain_1k) | -6.12 dB at tt, -6.13 dB at ss_cold | -6.3 to -5.75 dB at tt, -7 to -5 dB | extracted core, rutlaf |
+| Output offset over 16 samples (offset_mismatch, stretch) | 7.10 mV, sample 4 at tt | 10 mV at most | extracted core, rutlaf |
+| Sampled gain at 8 kHz less the fixed-load gain (sampled_response) | +0.064 dB at ff_hot | 0.1 dB in magnitude | extracted core, rutlaf |
+| Restarts (restart_searches, restart_cycles, restart_code, restart_f3db) | 4 searches, 76 cycles, code step 0, 9923 Hz | 4, 80 at most, 1 at most, 9500 to 10500 Hz | extracted core, rutlaf |
+| Phase margin of the vcm loop (vcm_phase_margin) | 84.8 degrees at tt_cold_smallcap | 60 degrees at least | schematic, rutlaf |
+| Phase margin of the replica in auto-zero (replica_phase_margin) | 88.1 degrees at tt_cold_smallcap | 60 degrees at least | schematic, rutlaf |
+| Phase margin of the buffer, 0 and 2 pF (buffer_phase_margin) | 67.6 degrees at tt_cold_smallcap | 60 degrees at least | schematic, rutlaf |
+| Model agreement and tuning range (model_agreement, tune_down, tune_up) | not yet measured | 2% at most, 40% and 40% at least | model, not built |
+| Logic testbench and reset test (logic_failures, logic_cases, reset_unknowns, reset_outputs) | not yet measured | 0, 64 at least, 0, 8 at least | logic, not built |
+| Stock flow of the logic (flow_violations, flow_setup_slack, flow_hold_slack) | not yet measured | 0, 0 ns at least, 0 ns at least | flow, not written |
 
-The core's own sign-off (`signoff run signoff/core.toml`: DRC, LVS, extraction and the cutoff row with the core extracted) passed in the same CI run, at 9923, 10003 and 9865 Hz at tt, ss_cold and ff_hot. The restart rows met their limits at tt in that run: 4 searches, at most 76 cycles, code step 0 and 9923.2 Hz after the last search. Block records, the crossings (doc/crossings.rst), the drift at a held code (doc/drift.rst), the mismatch split (doc/mismatch.rst) and the core's layout (doc/blocks/layout.rst) are in doc/.
-
-What is not met or not built yet stands in `signoff/pending`, which CI prints.
+Block records, the crossings (doc/crossings.rst), the drift at a held code (doc/drift.rst), the mismatch split (doc/mismatch.rst) and the core's layout (doc/blocks/layout.rst) are in doc/. What is not met or not built yet stands in `signoff/pending`, which CI prints.
 
 ## Use
 
-You need the tools that CI installs or checks: ngspice with d_cosim and its Icarus shim, Icarus Verilog, Magic and KLayout, Python 3 with NumPy, GNU make, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the list in `signoff/pending`.
+You need the tools that CI installs or checks: ngspice with d_cosim and its Icarus shim, Icarus Verilog, Magic and KLayout, Python 3 with NumPy, GNU make, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. The datasheet's curves also need Matplotlib, which CI does not install, so CI does not draw them. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the list in `signoff/pending`.
 
 Run the main job, a calibration from en followed by the response with the final code held, at the typical corner, and print its figures as a table:
 
     make cal
 
-Run the tests of the project's own measurement, layout-rule and split code:
+Run the tests of the project's own measurement, layout-rule, split and plotting code:
 
     make test
 
-`make cal CORNER=ss_cold` runs the main job at another corner. `make blocks` runs every block testbench at one corner (tt unless CORNER is set), `make layout` draws the core, `make crossings`, `make drift` and `make mismatch-split` make the records in doc/, and `make signoff` runs the whole sign-off of the filter as CI does (`.ci/run` runs every configuration in signoff/).
+`make cal CORNER=ss_cold` runs the main job at another corner. `make blocks` runs every block testbench at one corner (tt unless CORNER is set), `make layout` draws the core, `make crossings`, `make drift` and `make mismatch-split` make the records in doc/, and `make signoff` runs the whole sign-off of the filter as CI does (`.ci/run` runs every configuration in signoff/). `make plots` then draws the datasheet's curves from build/signoff/rutlaf.
 
 ## Files
 
@@ -84,7 +73,7 @@ Run the tests of the project's own measurement, layout-rule and split code:
 | rtl/ | cal_sar.sv, the calibration logic, and its d_cosim wrapper |
 | layout/ | core.tcl, the Magic script that draws the core from the kit's generators |
 | benches/ | The whole-circuit testbenches (cal, thd, noise, vcm_loop, replica_loop, buffer_loop, sampler, restart, drift), supply.spice (the power-up supply and references that cal, thd, noise, sampler and restart share), and block testbenches in benches/blocks with their runner |
-| scripts/ | measure.py (the measurements that the testbenches print), the layout helpers (extblock.py, layout_rules.py, layout_png.py), crossings.py and mismatch_split.py |
-| tests/ | Tests of the measurements, the layout rule script and the mismatch split, their inputs in tests/cases (with the scripts that write them), and the planted faults in tests/faults |
+| scripts/ | measure.py (the measurements that the testbenches print), the layout helpers (extblock.py, layout_rules.py, layout_png.py), crossings.py, mismatch_split.py and datasheet_plots.py (the datasheet's curves) |
+| tests/ | Tests of the measurements, the layout rule script, the mismatch split and the plot script's inputs, their inputs in tests/cases (with the scripts that write them), and the planted faults in tests/faults |
 | signoff/ | The locked limits, the sign-off configurations (rutlaf.toml for the filter, core.toml for the drawn core) and the list of open items |
-| doc/ | Block records (doc/blocks), the core's layout, the crossings, the cutoff drift, the mismatch split, the design review table and the design failures |
+| doc/ | The datasheet (datasheet.rst, with its curves in doc/datasheet), block records (doc/blocks), the core's layout, the crossings, the cutoff drift, the mismatch split, the design review table and the design failures |
