@@ -54,7 +54,7 @@ Findings R1 to R9
      - The ADC's sampling kick rings with a 108 us decay, not 20 us.
      - serious
      - The datasheet must state the tail and ask the ADC to keep its last sample.
-     - The sampled_response row at tt, ss_cold and ff_hot (see C1). The datasheet is not written yet, and the sampler was not run with a reset variant of the ADC that empties its capacitor before each window.
+     - The sampled_response row at tt, ss_cold and ff_hot (see C1). The datasheet asks the ADC to keep its last sample. It states no 108 us tail, because the buffer of C1 now drives vout, so the kick no longer lands on node 5. The sampler was not run with a reset variant of the ADC that empties its capacitor before each window.
    * - R9
      - Three 16-sample rows at three corners would take 33 min of CI.
      - none
@@ -76,7 +76,7 @@ Second reading
    * - C1
      - An ADC that samples at 40 kS/s with a 2 us track window shares the 6 pF of node 5 with its 2 pF capacitor, which keeps the previous sample. At 8 kHz that loses about 1.7 dB against the 0.5 dB ripple limit, while the testbenches' fixed 2 pF hides it.
      - serious
-     - Confirmed: at 40 kS/s with a 2 us window the first core's sampled gain at 8 kHz was 1.33 dB below that with a fixed 2 pF, at tt. Fixed: a unity-gain buffer of 0.93 uW at tt now drives vout, C5 is an 8 pF unit like C1 to C4, and the README's port table states the ADC's rate (40 kS/s at most) and least track window (2 us). The sampled gain lies within 0.07 dB of the fixed-load gain at tt, ss_cold and ff_hot, of which about 0.04 dB comes from the reltol of 1e-3 at which the tone runs now solve their operating point (see doc/failures.rst).
+     - Confirmed: at 40 kS/s with a 2 us window the first core's sampled gain at 8 kHz was 1.33 dB below that with a fixed 2 pF, at tt. Fixed: a unity-gain buffer of 0.93 uW at tt now drives vout, C5 is an 8 pF unit like C1 to C4, and the datasheet states the ADC's rate (40 kS/s at most) and least track window (2 us). The sampled gain lies within 0.07 dB of the fixed-load gain at tt, ss_cold and ff_hot, of which about 0.04 dB comes from the reltol of 1e-3 at which the tone runs now solve their operating point (see doc/failures.rst).
      - The sampled_response row (sampler.droop_db: +0.052, +0.056 and +0.064 dB at tt, ss_cold and ff_hot; ``signoff sim signoff/rutlaf.toml sampler --corner CORNER --samples 0``) and the buffer_phase_margin row at every corner.
    * - C2
      - Two series triode devices, each gated by one input, only scale the plain pair's curve in weak inversion, so HD3 at 25 mV peak is about -39 dB.
@@ -119,7 +119,7 @@ Second review
    * - D2
      - With the code held after calibration the cutoff falls about 0.29% per kelvin, so 5% is lost after about 15 K.
      - serious for the product
-     - doc/drift.rst records the drift of the drawn core and a recalibration rule (after 10 K or 100 mV). The datasheet, which will carry the rule to you, is not written yet.
+     - doc/drift.rst records the drift of the drawn core and a recalibration rule (after 10 K or 100 mV). The datasheet carries the rule to you.
      - ``make drift`` (core extracted, code 31 calibrated at tt): 10770 Hz at 0 C, 9924 Hz at 27 C, 8859 Hz at 70 C.
    * - D3
      - G moves 5.8% from 1.08 V to 1.32 V at a held code, because the PMOS load mirrors are not cascoded.
@@ -134,12 +134,12 @@ Second review
    * - D5
      - A clock that stops during calibration stretches one integration window and leaves a wrong code with done on time.
      - moderate
-     - A restart (en low, then high) clears the logic at once and searches again. The datasheet, not written yet, will require clk to run from en to done.
+     - A restart (en low, then high) clears the logic at once and searches again. The datasheet requires clk to run from en to done and says what a stop does.
      - The restart rows at tt (``signoff sim signoff/rutlaf.toml restart --corner tt --samples 0``), whose sequence includes a clock stop inside an integration window followed by en low and high (see R7 for the run that stands).
    * - D6
      - Power-on with en tied high never clears the logic, because en low is its only reset.
      - moderate
-     - The port table of the README asks for en low while vdd rises. The reset test and the datasheet are not built yet and stand in signoff/pending.
+     - The datasheet's port table and start-up rules ask for en low while vdd rises. The reset test is not built yet and stands in signoff/pending.
      - Not covered yet: the logic_reset bench is not built.
    * - P1
      - The revision's mismatch budget left out about 2.2% of the first circuit's 3.2%.
