@@ -467,7 +467,7 @@ Calibrated response
 .. figure:: datasheet/response.png
    :width: 100%
 
-   Gain from vin to vout with 2 pF on vout after calibration, the final code held, at the six corners. The dotted lines mark 30 kHz and 8 kHz, and the grey band is the cutoff's window from 9.5 kHz to 10.5 kHz. Extracted core, from the cal testbench's AC run (spec/cal/CORNER/cal_ac.txt) of the rutlaf run at cb8caa1.
+   Gain from vin to vout with 2 pF on vout after calibration, the final code held, at the six corners. The dotted lines mark 30 kHz on the left and 8 kHz on the right, where the grey band is the cutoff's window from 9.5 kHz to 10.5 kHz. Extracted core, from the cal testbench's AC run (spec/cal/CORNER/cal_ac.txt) of the rutlaf run at cb8caa1.
 
 Output noise density
 ~~~~~~~~~~~~~~~~~~~~
@@ -483,7 +483,7 @@ Core layout
 .. figure:: blocks/layout.png
    :width: 60%
 
-   The core as drawn by ``make layout`` and pictured by ``make picture`` at commit 1ffa917, the last commit to change layout/core.tcl or the core's netlists. It is the layout that the runs above extracted. The floorplan is described in doc/blocks/layout.rst.
+   The core as drawn by ``make layout`` and pictured by ``make picture``. The GDS that ``make layout`` writes at this commit is the one that the runs above extracted, and the picture drawn from it is unchanged. The floorplan is described in doc/blocks/layout.rst.
 
 Drawing the curves
 ~~~~~~~~~~~~~~~~~~
