@@ -37,11 +37,11 @@ The source column says what was simulated. "Extracted core" is the whole circuit
 | THD, 100 mV p-p at 1 kHz (thd) | -47.1 dB at ff_cold | -40 dB at most | extracted core, rutlaf |
 | Output noise, 100 Hz to 20 kHz (noise) | 173.7 uV rms at tt | 250 uV at most, at tt | extracted core, rutlaf |
 | Supply power, clock stopped (power) | 2.97 uW at tt | 3.6 uW at most, at tt | extracted core, rutlaf |
-| Clock cycles from en to done (cal_cycles) | 76 | 80 at most | extracted core, rutlaf |
+| Clock cycles from en to done (cal_cycles) | 76 | 6 to 80 | extracted core, rutlaf |
 | Gain of a 1 kHz tone (gain_1k_tt, gain_1k) | -6.12 dB at tt, -6.13 dB at ss_cold | -6.3 to -5.75 dB at tt, -7 to -5 dB | extracted core, rutlaf |
 | Output offset over 16 samples (offset_mismatch, stretch) | 7.10 mV, sample 4 at tt | 10 mV at most | extracted core, rutlaf |
 | Sampled gain at 8 kHz less the fixed-load gain (sampled_response) | +0.064 dB at ff_hot | 0.1 dB in magnitude | extracted core, rutlaf |
-| Restarts (restart_searches, restart_cycles, restart_code, restart_f3db) | 4 searches, 76 cycles, code step 0, 9923 Hz | 4, 80 at most, 1 at most, 9500 to 10500 Hz | extracted core, rutlaf |
+| Restarts (restart_searches, restart_cycles, restart_code, restart_f3db) | 4 searches, 76 cycles, code step 0, 9923 Hz | 4, 6 to 80, 1 at most, 9500 to 10500 Hz | extracted core, rutlaf |
 | Phase margin of the vcm loop (vcm_phase_margin) | 84.8 degrees at tt_cold_smallcap | 60 degrees at least | schematic, rutlaf |
 | Phase margin of the replica in auto-zero (replica_phase_margin) | 88.1 degrees at tt_cold_smallcap | 60 degrees at least | schematic, rutlaf |
 | Phase margin of the buffer, 0 and 2 pF (buffer_phase_margin) | 67.6 degrees at tt_cold_smallcap | 60 degrees at least | schematic, rutlaf |
