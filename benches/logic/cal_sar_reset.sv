@@ -1,0 +1,135 @@
+// Power-up reset test of cal_sar
+
+`timescale 1ns / 1ps
+
+module cal_sar_reset;
+
+  localparam realtime HALF_PERIOD = 1e9 / 32768.0 / 2.0;
+  localparam int OUTPUTS = 12;
+  localparam logic [OUTPUTS-1:0] CLEARED = 12'b001000_100000;
+
+  logic       clk;
+  logic       en;
+  logic       cmp;
+  logic       run;
+  logic       rep_on;
+  logic       az;
+  logic       intg;
+  logic       strobe;
+  logic       done;
+  logic [5:0] code;
+
+  logic [OUTPUTS-1:0] outputs;
+  logic [OUTPUTS-1:0] unknown;
+  int                 wrong;
+  int                 checks;
+  int                 clock_edges;
+
+  cal_sar dut (.*);
+
+  assign outputs = {run, rep_on, az, intg, strobe, done, code};
+
+  always @(posedge clk) clock_edges++;
+
+  function automatic string output_name(input int position);
+    case (position)
+      11:      return "run";
+      10:      return "rep_on";
+      9:       return "az";
+      8:       return "intg";
+      7:       return "strobe";
+      6:       return "done";
+      default: return $sformatf("code[%0d]", position);
+    endcase
+  endfunction
+
+  // Compare every output bit with its cleared level
+  task automatic check(input string when);
+    checks++;
+    for (int position = OUTPUTS - 1; position >= 0; position--) begin
+      automatic logic level = outputs[position];
+      if ($isunknown(level)) begin
+        unknown[position] = 1'b1;
+        $display("logic_reset: %s: %s is %b", when, output_name(position), level);
+      end else if (level !== CLEARED[position]) begin
+        wrong++;
+        $display("logic_reset: %s: %s is %b, cleared level %b", when, output_name(position), level, CLEARED[position]);
+      end
+    end
+    $display("logic_reset: %s: outputs %b", when, outputs);
+  endtask
+
+  // Stop on a sequence that went wrong with known outputs, and count unknown ones at the next check
+  task automatic report_setup(input string what);
+    $display("logic_reset: %s, outputs %b", what, outputs);
+    if (!$isunknown(outputs))
+      $fatal(1, "logic_reset: %s", what);
+  endtask
+
+  initial begin
+    unknown = '0;
+    wrong = 0;
+    checks = 0;
+    clock_edges = 0;
+
+    // Leave every input unknown at time zero, as before the supply rises.
+    // An input set at time zero would race the flip-flops' first wait: the clear could be
+    // missed, or caught only by Icarus's ordering, so nothing changes before the first step.
+    #100;
+    if (outputs !== 'x) begin
+      $display("logic_reset: outputs %b before en is low; the flip-flops must start unknown", outputs);
+      $fatal(1, "logic_reset: the power-up state is not unknown, so the clear cannot be judged");
+    end
+
+    // Hold the clock low once the supply is up
+    clk = 1'b0;
+    #100;
+
+    // Drive en low while cmp stays unknown
+    en = 1'b0;
+    #1;
+    check("1 ns after en fell");
+    #(1ms);
+    check("1 ms after en fell, no clock");
+
+    // Run a search part of the way, stop the clock, and check that en low alone clears it
+    cmp = 1'b1;
+    #(1us);
+    en = 1'b1;
+    repeat (30) begin
+      #(HALF_PERIOD) clk = 1'b1;
+      #(HALF_PERIOD) clk = 1'b0;
+    end
+    if (run !== 1'b1 || code === 6'b100000)
+      report_setup("the search did not start");
+    #(10us);
+    en = 1'b0;
+    #1;
+    check("1 ns after en fell mid-search, clock stopped");
+
+    // Run a whole search to done, stop the clock, and clear again
+    en = 1'b1;
+    repeat (90) begin
+      #(HALF_PERIOD) clk = 1'b1;
+      #(HALF_PERIOD) clk = 1'b0;
+    end
+    if (done !== 1'b1 || code !== 6'b000000)
+      report_setup("the search did not end at code 0");
+    #(10us);
+    en = 1'b0;
+    #1;
+    check("1 ns after en fell after done, clock stopped");
+    #(1ms);
+    check("1 ms later");
+
+    if (clock_edges != 120)
+      $fatal(1, "logic_reset: %0d rising clock edges instead of 120", clock_edges);
+    if (wrong != 0)
+      $fatal(1, "logic_reset: %0d outputs at the wrong level after en fell", wrong);
+    $display("logic_reset: %0d checks of %0d outputs", checks, OUTPUTS);
+    $display("outputs_checked = %0d", OUTPUTS);
+    $display("unknown_outputs = %0d", $countones(unknown));
+    $finish;
+  end
+
+endmodule
