@@ -6,7 +6,7 @@ PDK_ROOT ?= /opt/pdk
 CORNER ?= tt
 BUILD := build
 
-.PHONY: all rtl layout rules picture cal test cases blocks crossings drift mismatch-split signoff clean
+.PHONY: all rtl layout rules picture cal test cases blocks crossings drift mismatch-split reset flow signoff clean
 
 all: rtl layout
 
@@ -65,6 +65,14 @@ drift: rtl layout
 # Split the calibrated cutoff's mismatch spread by block, eight samples at tt
 mismatch-split: rtl
 	$(PYTHON) scripts/mismatch_split.py --out $(BUILD)/mismatch
+
+# Check the logic's outputs from power-up with en low and no clock
+reset:
+	benches/logic/run reset
+
+# Take the logic through the stock flow and print its violations and worst slacks
+flow:
+	$(PYTHON) flow/run_flow.py $(BUILD)/flow
 
 # Run the whole sign-off
 signoff: rtl

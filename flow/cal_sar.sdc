@@ -1,0 +1,27 @@
+# cal_sar timing constraints
+
+current_design cal_sar
+
+# Clock of 32.768 kHz
+set clk_period 30517.578
+create_clock -name clk -period $clk_period [get_ports clk]
+
+# Derate every cell and net by 5% on both sides
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+
+# Drive and load the ports like the kit cells beside them
+set_driving_cell -lib_cell sg13g2_buf_1 -pin X [all_inputs]
+set_load 0.01 [all_outputs]
+
+# en clears every flip-flop at once and is released through the two-flip-flop synchroniser.
+# The other flip-flops hold their cleared state until run rises, so its timing is not checked.
+set_false_path -from [get_ports en]
+
+# cmp comes from the comparator's latch, which is strobed on the falling edge before it is read
+set_input_delay -clock clk -clock_fall -max 5000 [get_ports cmp]
+set_input_delay -clock clk -clock_fall -min 0 [get_ports cmp]
+
+# Outputs go to the analog blocks' kit cells
+set_output_delay -clock clk -max [expr {0.2 * $clk_period}] [all_outputs]
+set_output_delay -clock clk -min 0 [all_outputs]
