@@ -6,7 +6,7 @@ PDK_ROOT ?= /opt/pdk
 CORNER ?= tt
 BUILD := build
 
-.PHONY: all rtl layout rules picture cal test cases blocks crossings drift mismatch-split reset flow signoff clean
+.PHONY: all rtl layout rules picture cal test cases blocks crossings drift mismatch-split reset logic flow signoff clean
 
 all: rtl layout
 
@@ -69,6 +69,10 @@ mismatch-split: rtl
 # Check the logic's outputs from power-up with en low and no clock
 reset:
 	benches/logic/run reset
+
+# Aim the search at every code with the replica model, and restart it every way
+logic:
+	benches/logic/run bench
 
 # Take the logic through the stock flow and print its violations and worst slacks
 flow:
