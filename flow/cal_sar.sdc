@@ -14,11 +14,12 @@ set_timing_derate -late 1.05
 set_driving_cell -lib_cell sg13g2_buf_1 -pin X [all_inputs]
 set_load 0.01 [all_outputs]
 
-# en clears every flip-flop at once and is released through the two-flip-flop synchroniser.
-# The other flip-flops hold their cleared state until run rises, so its timing is not checked.
+# Leave en untimed. It clears every flip-flop at once, and its release reaches the search only
+# through the two-flip-flop synchroniser, while every other flip-flop loads its own cleared level.
 set_false_path -from [get_ports en]
 
-# cmp comes from the comparator's latch, which is strobed on the falling edge before it is read
+# cmp comes from the comparator's latch, strobed on the falling edge before cmp is read.
+# The comparator resolves 0.5 mV in about 0.3 us, and 5 us leaves room for smaller inputs.
 set_input_delay -clock clk -clock_fall -max 5000 [get_ports cmp]
 set_input_delay -clock clk -clock_fall -min 0 [get_ports cmp]
 

@@ -14,7 +14,7 @@ WORK = pathlib.Path("build/flow")
 DESIGN = "ihp-sg13g2/cal_sar/base"
 CORNERS = ("slow", "fast")
 CHECKS = ("setup", "hold")
-THREADS = 2
+THREADS = 1
 
 # Agreement between a corner's slack and the flow's own worst, in ns
 # The corner report keeps four decimals and the metrics six.
