@@ -15,7 +15,7 @@ export SDC_FILE = $(FLOW_FILES)/cal_sar.sdc
 export CORNERS = slow fast
 export HOLD_SLACK_MARGIN = 0.1
 
-# Leave room for the power ring around a 100 um core
+# Make the core 100 um or more on a side, which the kit's power grid needs, with its ring outside
 export DIE_AREA = 0 0 141.12 143.64
 export CORE_AREA = 20.16 18.9 120.96 124.74
 export PLACE_DENSITY = 0.4
@@ -28,9 +28,9 @@ export CTS_BUF_DISTANCE = 100
 export MAKE_TRACKS = $(FLOW_FILES)/tracks.tcl
 export FASTROUTE_TCL = $(FLOW_FILES)/fastroute.tcl
 
-# Fill without decap cells
-export USE_FILL = 1
+# Fill the rows without decap cells, and fill the metal to density
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
+export USE_FILL = 1
 
 # Write each corner's worst setup and hold slack after the final report
 export POST_FINAL_REPORT_TCL = $(FLOW_FILES)/corner_slack.tcl
