@@ -13,6 +13,7 @@ module cal_sar_bench;
   localparam int  CYCLE_CAP = 120;
   localparam int  OUTPUTS = 12;
   localparam logic [OUTPUTS-1:0] CLEARED = 12'b001000_100000;
+  localparam logic [5:0] FINISHED = 6'b101001;  // run, rep_on, az, intg, strobe, done
 
   // Logic and model
   logic       clk;
@@ -131,6 +132,7 @@ module cal_sar_bench;
     string faults;
     faults = "";
     if (code !== 6'(target)) faults = {faults, $sformatf(" code %0d", code)};
+    if (outputs[11:6] !== FINISHED) faults = {faults, $sformatf(" controls %b once done", outputs[11:6])};
     if (done_cycle < 0) faults = {faults, " no done"};
     else if (done_cycle > CYCLE_LIMIT) faults = {faults, $sformatf(" done after %0d cycles", done_cycle)};
     if (unknown_seen != 0) faults = {faults, $sformatf(" %0d unknown output samples", unknown_seen)};
