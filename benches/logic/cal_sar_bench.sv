@@ -87,6 +87,12 @@ module cal_sar_bench;
     else if (en === 1'b0 && outputs !== CLEARED) clear_missed++;
   end
 
+  // Stop a sequence that hangs, because the replica model's own step never lets time run out
+  initial begin
+    #(500ms);
+    $fatal(1, "logic_bench: the sequence did not end within 500 ms");
+  end
+
   int cases;
   int failures;
 
