@@ -178,3 +178,15 @@ Timestep too small and time reversal at iref
 
 Restart testbench past its time-out
    The restart testbench (11.4 ms of the whole circuit with the eight-cell replica) had not finished after the 20 minutes that the sign-off gave it, beside seven other runs, and a run of it alone (``signoff sim signoff/rutlaf.toml restart --corner tt --samples 0``) took about 33 minutes. That lone run met all four rows (4 searches, 76 cycles, code step 0, 9923.1 Hz). The cause is the one of the previous entry. With xtrtol at 7 and the rising supply, the same command at commit 7a11625 took 30981 time points and finished its transient in 18.7 minutes beside four to seven other runs, and it met the four rows with the same figures (4 searches, 76 cycles, code step 0, 9923.09 Hz). The time points are spread evenly over the four searches, so the run cannot be much shorter while it holds them, and its time-out is now 30 minutes, the most the sign-off allows.
+
+Calibration logic
+-----------------
+
+Hold repair out of buffers in the flow
+   The first constraints gave the clock 1 ns of uncertainty, which OpenSTA applies to hold checks as well as setup. Every register-to-register hold check was then up to 0.88 ns short at the fast corner, and the flow's repair after the clock tree inserted 105 buffers (89% more area) and stopped at its buffer limit (RSZ-0060). The uncertainty was removed, because the 5% derate and the flow's 0.1 ns hold margin already cover the clock tree. The worst hold slack is now 0.117 ns, with nothing left for the repair to do.
+
+Corner slack report stopped the final step
+   report_worst_slack in the flow's OpenROAD takes no corner (STA-0562), so the first corner report ended the final report step with an error. flow/corner_slack.tcl uses sta::worst_slack with -corner.
+
+Testbench edge race at en
+   The logic testbench first raised en in the same time step as a rising clock edge, just after the edge that ended its two-cycle pause. The bench counted that edge, while the synchroniser had already taken it or not according to Icarus's order, and the case read 75 cycles instead of 76. en now changes a quarter period away from a clock edge.
