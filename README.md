@@ -74,7 +74,7 @@ Run the tests of the project's own measurement, layout-rule and split code:
 
     make test
 
-`make cal CORNER=ss_cold` runs the main job at another corner. `make blocks` runs every block testbench at one corner (tt unless CORNER is set), `make layout` draws the core, `make crossings`, `make drift` and `make mismatch-split` make the records in doc/, and `make signoff` runs the whole sign-off of the filter as CI does (`.ci/run` runs every configuration in signoff/).
+`make cal CORNER=ss_cold` runs the main job at another corner. `make blocks` runs every block testbench at one corner (tt unless CORNER is set), `make layout` draws the core, `make crossings`, `make drift` and `make mismatch-split` make the records in doc/, and `make signoff` runs the whole sign-off of the filter as CI does (`.ci/run` runs every configuration in signoff/). `make logic` runs the calibration logic's testbench with the real-number replica and comparator, `make reset` its power-up reset test, and `make flow` takes it through the stock OpenROAD flow (doc/logic.rst).
 
 ## Files
 
@@ -82,9 +82,10 @@ Run the tests of the project's own measurement, layout-rule and split code:
 |---|---|
 | circuits/ | One SPICE subcircuit a file: ota (and ota_bare, its drawn devices), core, bias, vcm_ref, buffer, replica and replica_cell, comparator, the analog top level rutlaf, and cal_sar, the co-simulation view of the logic |
 | rtl/ | cal_sar.sv, the calibration logic, and its d_cosim wrapper |
+| flow/ | run_flow.py, which runs the stock OpenROAD flow on cal_sar and reads its reports, with the flow's settings, constraints and two hooks |
 | layout/ | core.tcl, the Magic script that draws the core from the kit's generators |
-| benches/ | The whole-circuit testbenches (cal, thd, noise, vcm_loop, replica_loop, buffer_loop, sampler, restart, drift), supply.spice (the power-up supply and references that cal, thd, noise, sampler and restart share), and block testbenches in benches/blocks with their runner |
+| benches/ | The whole-circuit testbenches (cal, thd, noise, vcm_loop, replica_loop, buffer_loop, sampler, restart, drift), supply.spice (the power-up supply and references that cal, thd, noise, sampler and restart share), block testbenches in benches/blocks with their runner, and the logic's testbench and reset test in benches/logic with their runner |
 | scripts/ | measure.py (the measurements that the testbenches print), the layout helpers (extblock.py, layout_rules.py, layout_png.py), crossings.py and mismatch_split.py |
-| tests/ | Tests of the measurements, the layout rule script and the mismatch split, their inputs in tests/cases (with the scripts that write them), and the planted faults in tests/faults |
+| tests/ | Tests of the measurements, the layout rule script, the mismatch split and the flow's report reading, their inputs in tests/cases (with the scripts that write them), and the planted faults in tests/faults |
 | signoff/ | The locked limits, the sign-off configurations (rutlaf.toml for the filter, core.toml for the drawn core) and the list of open items |
-| doc/ | Block records (doc/blocks), the core's layout, the crossings, the cutoff drift, the mismatch split, the design review table and the design failures |
+| doc/ | Block records (doc/blocks), the core's layout, the crossings, the cutoff drift, the mismatch split, the calibration logic, the design review table and the design failures |
