@@ -49,7 +49,7 @@ Findings R1 to R9
      - A synchronised en is never seen once the clock stops, and a short en pulse can leave a stale code.
      - serious
      - en clears every flip-flop at once and is released through two flip-flops, and the analog enable follows the released signal.
-     - The restart rows (restart_searches, restart_cycles, restart_code, restart_f3db) at tt, from ``signoff sim signoff/rutlaf.toml restart --corner tt --samples 0``: calibrate, stop the clock, en low for 100 us and high, a clock stop inside an integration window followed by en low and high, and a 15 us en pulse in the first trial. Four searches end, each within 76 cycles of its en rise, at the first search's code (9923.09 Hz at commit 7a11625, in 18.7 minutes beside four to seven other runs, within the 30-minute time-out). The reset test and the logic testbench are not built yet.
+     - The restart rows (restart_searches, restart_cycles, restart_code, restart_f3db) at tt, from ``signoff sim signoff/rutlaf.toml restart --corner tt --samples 0``: calibrate, stop the clock, en low for 100 us and high, a clock stop inside an integration window followed by en low and high, and a 15 us en pulse in the first trial. Four searches end, each within 76 cycles of its en rise, at the first search's code (9923.09 Hz at commit 7a11625, in 18.7 minutes beside four to seven other runs, within the 30-minute time-out). The logic testbench (logic_bench) adds en low mid-search with the clock running and stopped, a 15 us and a 100 ns en pulse, and restarts after a clock stop, and the reset test (logic_reset) checks that en low alone clears the logic from power-up, mid-search and after done, with the clock stopped: 72 cases with none failed, and 12 outputs with none unknown, at commit 59dfb16 (doc/logic.rst).
    * - R8
      - The ADC's sampling kick rings with a 108 us decay, not 20 us.
      - serious
@@ -139,8 +139,8 @@ Second review
    * - D6
      - Power-on with en tied high never clears the logic, because en low is its only reset.
      - moderate
-     - The port table of the README asks for en low while vdd rises. The reset test and the datasheet are not built yet and stand in signoff/pending.
-     - Not covered yet: the logic_reset bench is not built.
+     - The port table of the README asks for en low while vdd rises. The datasheet is not written yet and stands in signoff/pending.
+     - The reset_unknowns and reset_outputs rows (``signoff sim signoff/rutlaf.toml logic_reset --corner tt --samples 0``): from power-up with en low, the clock stopped and cmp unknown, all 12 outputs are at their cleared levels and none is unknown, at commit 59dfb16 (doc/logic.rst). Power-on with en high is not simulated, because the logic has no other reset.
    * - P1
      - The revision's mismatch budget left out about 2.2% of the first circuit's 3.2%.
      - serious
