@@ -8,7 +8,7 @@ BUILD := build
 SIGNOFF_FOLDER ?= $(BUILD)/signoff/rutlaf
 SWEEP ?=
 
-.PHONY: all rtl layout rules picture plots cal test cases blocks crossings drift mismatch-split sweep signoff clean
+.PHONY: all rtl layout rules picture plots cal test cases blocks crossings drift mismatch-split sweep reset logic flow signoff clean
 
 all: rtl layout
 
@@ -76,6 +76,18 @@ mismatch-split: rtl
 # Sweep the model's cutoff over every code at every corner, with parameters from the model bench
 sweep: rtl layout
 	$(PYTHON) scripts/model_sweep.py --out $(BUILD)/sweep
+
+# Check the logic's outputs from power-up with en low and no clock
+reset:
+	benches/logic/run reset
+
+# Aim the search at every code with the replica model, and restart it every way
+logic:
+	benches/logic/run bench
+
+# Take the logic through the stock flow and print its violations and worst slacks
+flow:
+	$(PYTHON) flow/run_flow.py $(BUILD)/flow
 
 # Run the whole sign-off
 signoff: rtl

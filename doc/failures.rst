@@ -190,3 +190,15 @@ Strings in a case statement
 
 A cell defined twice in the sign-off's netlist
    The netlist that signoff gives a command bench holds replica_cell twice, once as a listed cell and once inside replica, which includes it. ngspice keeps the first definition, and the bench's netlist reader does the same.
+
+Calibration logic
+-----------------
+
+Hold repair out of buffers in the flow
+   The first constraints gave the clock 1 ns of uncertainty, which OpenSTA applies to hold checks as well as setup. Every register-to-register hold check was then up to 0.88 ns short at the fast corner, and the flow's repair after the clock tree inserted 105 buffers (89% more area) and stopped at its buffer limit (RSZ-0060). The uncertainty was removed, because the 5% derate and the flow's 0.1 ns hold margin already cover the clock tree. The worst hold slack is now 0.117 ns, with nothing left for the repair to do.
+
+Corner slack report stopped the final step
+   report_worst_slack in the flow's OpenROAD takes no corner (STA-0562), so the first corner report ended the final report step with an error. flow/corner_slack.tcl uses sta::worst_slack with -corner.
+
+Testbench edge race at en
+   The logic testbench first raised en in the same time step as a rising clock edge, just after the edge that ended its two-cycle pause. The bench counted that edge, while the synchroniser had already taken it or not according to Icarus's order, and the case read 75 cycles instead of 76. en now changes a quarter period away from a clock edge.
