@@ -53,7 +53,7 @@ Block records, the crossings (doc/crossings.rst), the drift at a held code (doc/
 
 ## Use
 
-You need the tools that CI installs or checks: ngspice with d_cosim and its Icarus shim, Icarus Verilog, Magic and KLayout, Python 3 with NumPy, GNU make, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. The datasheet's curves also need Matplotlib, which CI does not install, so CI does not draw them. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the list in `signoff/pending`.
+You need the tools that CI installs or checks: ngspice with d_cosim and its Icarus shim, Icarus Verilog, Magic and KLayout, Yosys and OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 with NumPy, GNU make, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. The datasheet's curves also need Matplotlib, which CI does not install, so CI does not draw them. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the list in `signoff/pending`.
 
 Run the main job, a calibration from en followed by the response with the final code held, at the typical corner, and print its figures as a table:
 
@@ -75,7 +75,6 @@ Run the tests of the project's own measurement, layout-rule, split and plotting 
 | layout/ | core.tcl, the Magic script that draws the core from the kit's generators |
 | benches/ | The whole-circuit testbenches (cal, thd, noise, vcm_loop, replica_loop, buffer_loop, sampler, restart, drift), supply.spice (the power-up supply and references that cal, thd, noise, sampler and restart share), block testbenches in benches/blocks with their runner, the model testbench's decks in benches/model, and the logic's testbench and reset test in benches/logic with their runner |
 | model/ | The real-number model (rutlaf_model.sv) and its testbench |
-| flow/ | The stock OpenROAD flow's script, configuration and constraints for cal_sar |
 | scripts/ | measure.py (the measurements that the testbenches print), the layout helpers (extblock.py, layout_rules.py, layout_png.py), crossings.py, mismatch_split.py, model_bench.py and model_sweep.py (the model testbench and sweep) and datasheet_plots.py (the datasheet's curves) |
 | tests/ | Tests of the measurements, the layout rule script, the mismatch split, the model testbench's readers, the flow's report reading and the plot script's inputs, their inputs in tests/cases (with the scripts that write them), and the planted faults in tests/faults |
 | signoff/ | The locked limits, the sign-off configurations (rutlaf.toml for the filter, core.toml for the drawn core) and the list of open items |
