@@ -113,7 +113,7 @@ Every figure was printed at commit 59dfb16 by::
 
     signoff sim signoff/rutlaf.toml BENCH --corner tt --samples 0 -j 1 --out build/sim/BENCH
 
-with BENCH set to logic_bench, logic_reset and flow in turn. The logic's rows have no analog corner, so signoff runs each bench once and reports it at tt. The whole sign-off (``signoff run signoff/rutlaf.toml -j 2``) at commit 0e11edd, whose logic, testbenches and flow are those of 59dfb16, printed the same seven figures and ended SIGNOFF OPEN, with only the model's three rows open. ``make logic``, ``make reset`` and ``make flow`` run the same benches without signoff. The planted fault tests/faults/comparator_level.patch, which clears the trial bit on cmp low, made all 72 cases fail (``signoff run signoff/rutlaf.toml --only faults -j 2``, run at commit 50ffc1e with the same logic and testbench).
+with BENCH set to logic_bench, logic_reset and flow in turn. The logic's rows have no analog corner, so signoff runs each bench once and reports it at tt. The whole sign-off (``signoff run signoff/rutlaf.toml -j 2``) at commit 0e11edd, whose logic, testbenches and flow are those of 59dfb16, printed the same seven figures and ended SIGNOFF OPEN, with only the model's three rows open. ``make logic``, ``make reset`` and ``make flow`` run the same benches without signoff. The planted fault tests/faults/comparator_level.patch, which clears the trial bit on cmp low, made all 72 cases fail in that whole sign-off, as it had at commit 50ffc1e (``signoff run signoff/rutlaf.toml --only faults -j 2``).
 
 Logic testbench
 ---------------
