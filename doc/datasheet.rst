@@ -104,12 +104,12 @@ With en low every block is off. The five filter nodes and vout are held at vdd t
 Results
 -------
 
-Every figure below was printed by one CI run, ``.ci/run`` on a clean clone of commit cb8caa1. That commit's circuits and testbenches are unchanged in the commit that this datasheet describes. Two sign-off runs inside it made the figures:
+Every figure below was printed by one CI run, ``.ci/run`` on a clean clone of commit cf805f5. That commit's circuits, testbenches, model and logic are those that this datasheet describes. Two sign-off runs inside it made the figures:
 
 ==========  ==========================================  ===========================================
 Run         Command                                     Verdict
 ==========  ==========================================  ===========================================
-rutlaf      ``signoff run signoff/rutlaf.toml``         SIGNOFF OPEN (the rows of signoff/pending)
+rutlaf      ``signoff run signoff/rutlaf.toml``         SIGNOFF PASS (every row, and three faults)
 core        ``signoff run signoff/core.toml``           SIGNOFF PASS (DRC, LVS, extraction and f3db)
 ==========  ==========================================  ===========================================
 
@@ -117,7 +117,9 @@ The source of each figure is one of these:
 
 - **Extracted core.** The whole circuit, with the core as drawn and extracted (wiring capacitance), every other block as its schematic with junction areas and estimated wire loads, the kit's cells at the logic interface, and cal_sar co-simulated in Icarus. The cal, thd, noise, sampler and restart testbenches hold it.
 - **Schematic.** One block's testbench on its schematic, with junction areas and estimated wire loads and no layout. The three loop testbenches are of this kind.
-- **Model.** The real-number SystemVerilog model. It is not built yet, so no figure comes from it.
+- **Model.** The real-number SystemVerilog model (doc/model.rst), with its parameters from block simulations that the model testbench makes at the same corner in the same run.
+- **RTL.** cal_sar simulated in Icarus, alone or with the model's replica and comparator.
+- **Routed layout.** cal_sar after the stock OpenROAD flow with sg13g2_stdcell, timed by the flow.
 
 signoff's own summary (spec/table.md and spec/values.csv of the rutlaf run) labels every row "on the schematic", although each deck of the cal, thd, noise, sampler and restart testbenches in that run holds the core extracted by Magic. The source column below follows the decks.
 
@@ -416,47 +418,98 @@ Stability
 Model, logic and flow
 ~~~~~~~~~~~~~~~~~~~~~
 
-These rows have not been measured yet, because the real-number model, the logic testbench, the reset test and the flow script that print their figures are not built. They stand in signoff/pending, and they will be filled in here from the first run that prints them.
+The model rows compare the real-number model (doc/model.rst) with the whole filter's transistors at code 32, both at the same corner and from the same run of the model testbench. The transistor side holds the core extracted. The logic rows come from Icarus, with the real-number replica and comparator around cal_sar for the testbench (doc/logic.rst). The flow rows come from the stock OpenROAD flow on cal_sar, timed by the flow at its own slow and fast corners with a 5% derate.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 22 38
+   :widths: 22 14 9 9 9 9 9 9 10
 
    * - Row (figure)
      - Limit
-     - Status
-   * - model_agreement, model cutoff against the transistors at the same code (model.agreement_pct, %)
-     - 2 at most, in magnitude, at every corner
-     - not yet measured, the model is not built
-   * - tune_down, fall of transconductance from the centre code to code 0 (model.tune_down_pct, %)
-     - 40 at least, at every corner
-     - not yet measured, the model is not built
-   * - tune_up, rise of transconductance from the centre code to code 63 (model.tune_up_pct, %)
-     - 40 at least, at every corner
-     - not yet measured, the model is not built
-   * - logic_failures, failed cases of the self-checking logic testbench (logic_bench.failures)
-     - 0, at tt
-     - not yet measured, the logic testbench is not built
-   * - logic_cases, cases run by that testbench (logic_bench.cases)
-     - 64 at least, at tt
-     - not yet measured, the logic testbench is not built
-   * - reset_unknowns, outputs unknown after reset in Icarus (logic_reset.unknown_outputs)
-     - 0, at tt
-     - not yet measured, the reset test is not built
-   * - reset_outputs, outputs that the reset test examined (logic_reset.outputs_checked)
-     - 8 at least, at tt
-     - not yet measured, the reset test is not built
-   * - flow_violations, routing violations of cal_sar in the stock flow (flow.violations)
-     - 0, at tt
-     - not yet measured, the flow script is not written
-   * - flow_setup_slack, worst setup slack at the slow and fast corners with a 5% derate (flow.setup_slack_ns, ns)
-     - 0 at least, at tt
-     - not yet measured, the flow script is not written
-   * - flow_hold_slack, worst hold slack at the slow and fast corners with a 5% derate (flow.hold_slack_ns, ns)
-     - 0 at least, at tt
-     - not yet measured, the flow script is not written
+     - tt
+     - ss_cold
+     - ff_hot
+     - ff_cold
+     - tt_cold_smallcap
+     - tt_hot_largecap
+     - Source, run
+   * - model_agreement, model cutoff against the transistors at code 32 (model.agreement_pct, %)
+     - 2 at most
+     - 0.50
+     - 0.18
+     - 0.99
+     - 0.76
+     - 0.71
+     - 0.44
+     - model and extracted core, rutlaf
+   * - tune_down, fall of G from code 32 to code 0 (model.tune_down_pct, %)
+     - 40 at least
+     - 47.6
+     - 47.5
+     - 46.5
+     - 47.7
+     - 47.7
+     - 47.4
+     - model, rutlaf
+   * - tune_up, rise of G from code 32 to code 63 (model.tune_up_pct, %)
+     - 40 at least
+     - 45.9
+     - 45.6
+     - 45.3
+     - 46.1
+     - 45.9
+     - 45.7
+     - model, rutlaf
+   * - Code that the model's own calibration picks
+     -
+     - *31*
+     - *30*
+     - *32*
+     - *20*
+     - *20*
+     - *47*
+     - model, rutlaf
 
-The flow rows sit at tt in the sign-off, while the flow times its own slow and fast corners.
+The tuning figures are the model's G of the t1 OTA at the tail currents that the bias block's transistors give at codes 0, 32 and 63, so they follow the DAC as drawn. The model's calibrated code is printed and judged by no row. It lies within one step of the transistors' code at every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 20 15 15
+
+   * - Row (figure)
+     - Limit
+     - Value
+     - Source, run
+   * - logic_failures, failed cases of the self-checking logic testbench (logic_bench.failures)
+     - 0
+     - 0
+     - RTL and model, rutlaf
+   * - logic_cases, cases run by that testbench (logic_bench.cases)
+     - 64 at least
+     - 72
+     - RTL and model, rutlaf
+   * - reset_unknowns, outputs unknown after reset in Icarus (logic_reset.unknown_outputs)
+     - 0
+     - 0
+     - RTL, rutlaf
+   * - reset_outputs, outputs that the reset test examined (logic_reset.outputs_checked)
+     - 8 at least
+     - 12
+     - RTL, rutlaf
+   * - flow_violations, routing and electrical rule violations of cal_sar in the stock flow (flow.violations)
+     - 0
+     - 0
+     - routed layout, rutlaf
+   * - flow_setup_slack, worst setup slack at the slow and fast corners with a 5% derate (flow.setup_slack_ns, ns)
+     - 0 at least
+     - 9154.41
+     - routed layout, rutlaf
+   * - flow_hold_slack, worst hold slack at the slow and fast corners with a 5% derate (flow.hold_slack_ns, ns)
+     - 0 at least
+     - 0.117
+     - routed layout, rutlaf
+
+signoff judges the logic and flow rows once and reports them at tt, because no analog corner bears on them.
 
 Curves
 ------
@@ -467,7 +520,7 @@ Calibrated response
 .. figure:: datasheet/response.png
    :width: 100%
 
-   Gain from vin to vout with 2 pF on vout after calibration, the final code held, at the six corners. The dotted lines mark 30 kHz on the left and 8 kHz on the right, where the grey band is the cutoff's window from 9.5 kHz to 10.5 kHz. Extracted core, from the cal testbench's AC run (spec/cal/CORNER/cal_ac.txt) of the rutlaf run at cb8caa1.
+   Gain from vin to vout with 2 pF on vout after calibration, the final code held, at the six corners. The dotted lines mark 30 kHz on the left and 8 kHz on the right, where the grey band is the cutoff's window from 9.5 kHz to 10.5 kHz. Extracted core, from the cal testbench's AC run (spec/cal/CORNER/cal_ac.txt) of the rutlaf run at cf805f5.
 
 Output noise density
 ~~~~~~~~~~~~~~~~~~~~
@@ -475,7 +528,15 @@ Output noise density
 .. figure:: datasheet/noise.png
    :width: 70%
 
-   Output noise density at vout at tt after calibration, from .noise with the code held. The grey band is the integration band from 100 Hz to 20 kHz. Extracted core, from the noise testbench (spec/noise/tt/noise.txt) of the rutlaf run at cb8caa1.
+   Output noise density at vout at tt after calibration, from .noise with the code held. The grey band is the integration band from 100 Hz to 20 kHz. Extracted core, from the noise testbench (spec/noise/tt/noise.txt) of the rutlaf run at cf805f5.
+
+Cutoff against code
+~~~~~~~~~~~~~~~~~~~
+
+.. figure:: datasheet/cutoff_code.png
+   :width: 70%
+
+   -3 dB frequency of the real-number model at every code and corner, with the model's parameters made at each corner by the model testbench. The grey band is the cutoff's window from 9.5 kHz to 10.5 kHz. Model, from ``make sweep`` at commit 00d4837 (build/sweep/sweep.csv).
 
 Core layout
 ~~~~~~~~~~~
@@ -495,12 +556,12 @@ Drawing the curves
 
 The PNG files in doc/datasheet were drawn by the same script from the output folder of the rutlaf run above. ``make plots SIGNOFF_FOLDER=FOLDER`` draws from another run. The script needs Matplotlib, which CI does not install, so CI draws no curve. It stops with an error, and draws nothing, when a corner's response, the noise record or the sweep named below is missing or cannot be read.
 
-``make plots SWEEP=build/sweep/sweep.csv`` also draws the cutoff against code from the model's sweep (columns corner, code and f3db_hz) into doc/datasheet/cutoff_code.png. That sweep does not exist yet, so this datasheet shows no such curve.
+``make plots SWEEP=build/sweep/sweep.csv`` also draws the cutoff against code from the model's sweep (columns corner, code and f3db_hz), which ``make sweep`` writes, into doc/datasheet/cutoff_code.png.
 
 What was not run
 ----------------
 
-- No figure comes from the model, the logic testbench, the reset test or the flow, which are not built.
+- The model's replica and comparator offsets are set to zero in the model testbench, and the model was not run with mismatch.
 - The mismatch rows ran at tt only, and the drift was measured at tt only, with a constant iref.
 - Only the core is drawn. The bias block, vcm_ref, the replica, the comparator and the buffer are simulated as schematics, and the three loop testbenches hold no layout.
 - No ADC that empties its capacitor before each window, and no supply current with en low, was simulated in the sign-off.

@@ -22,9 +22,9 @@ The datasheet, doc/datasheet.rst, is the guide for using the IP. It gives the po
 
 ## Results
 
-The figures below are the worst over the corners that each row is judged at. They were printed by one CI run, `.ci/run` on a clean clone of commit cb8caa1, whose circuits and testbenches are those of this commit. Inside it, `signoff run signoff/rutlaf.toml` ended SIGNOFF OPEN, with every failure on the list in `signoff/pending`, and `signoff run signoff/core.toml` ended SIGNOFF PASS. The corners are tt, ss_cold and ff_hot and the project's own ff_cold, tt_cold_smallcap and tt_hot_largecap, defined in signoff/rutlaf.toml.
+The figures below are the worst over the corners that each row is judged at. They were printed by one CI run, `.ci/run` on a clean clone of commit cf805f5, whose circuits, testbenches, model and logic are those of this commit. Inside it, `signoff run signoff/rutlaf.toml` and `signoff run signoff/core.toml` both ended SIGNOFF PASS, and the three planted faults of the filter and the one of the core were caught. The whole run took about 54 minutes on 8 cores, over the 30 minutes aimed at (doc/design_review.rst, R9). The corners are tt, ss_cold and ff_hot and the project's own ff_cold, tt_cold_smallcap and tt_hot_largecap, defined in signoff/rutlaf.toml.
 
-The source column says what was simulated. "Extracted core" is the whole circuit with the core as drawn and extracted (wiring capacitance), every other block as its schematic with junction areas and estimated wire loads, and the calibration logic co-simulated in Icarus. "Schematic" is one block's testbench on its schematic. No figure comes from the model yet.
+The source column says what was simulated. "Extracted core" is the whole circuit with the core as drawn and extracted (wiring capacitance), every other block as its schematic with junction areas and estimated wire loads, and the calibration logic co-simulated in Icarus. "Schematic" is one block's testbench on its schematic. "Model" is the real-number model (doc/model.rst), with its parameters made from block simulations in the same run. "RTL" is cal_sar in Icarus, and "routed layout" is cal_sar after the stock OpenROAD flow, timed by the flow itself (doc/logic.rst).
 
 | Figure (row) | Worst | Limit | Source, run |
 |---|---|---|---|
@@ -45,11 +45,13 @@ The source column says what was simulated. "Extracted core" is the whole circuit
 | Phase margin of the vcm loop (vcm_phase_margin) | 84.8 degrees at tt_cold_smallcap | 60 degrees at least | schematic, rutlaf |
 | Phase margin of the replica in auto-zero (replica_phase_margin) | 88.1 degrees at tt_cold_smallcap | 60 degrees at least | schematic, rutlaf |
 | Phase margin of the buffer, 0 and 2 pF (buffer_phase_margin) | 67.6 degrees at tt_cold_smallcap | 60 degrees at least | schematic, rutlaf |
-| Model agreement and tuning range (model_agreement, tune_down, tune_up) | not yet measured | 2% at most, 40% and 40% at least | model, not built |
-| Logic testbench and reset test (logic_failures, logic_cases, reset_unknowns, reset_outputs) | not yet measured | 0, 64 at least, 0, 8 at least | logic, not built |
-| Stock flow of the logic (flow_violations, flow_setup_slack, flow_hold_slack) | not yet measured | 0, 0 ns at least, 0 ns at least | flow, not written |
+| Model cutoff against the transistors at code 32 (model_agreement) | 0.99% at ff_hot | 2% at most | model and extracted core, rutlaf |
+| Fall and rise of G from code 32 to codes 0 and 63 (tune_down, tune_up) | 46.5% and 45.3% at ff_hot | 40% at least | model, rutlaf |
+| Logic testbench (logic_failures, logic_cases) | 0 failures in 72 cases | 0, 64 at least | RTL and model, rutlaf |
+| Reset test (reset_unknowns, reset_outputs) | 0 unknown of 12 outputs | 0, 8 at least | RTL, rutlaf |
+| Stock flow of the logic (flow_violations, flow_setup_slack, flow_hold_slack) | 0 violations, 9154 ns setup and 0.117 ns hold slack | 0, 0 ns at least, 0 ns at least | routed layout, rutlaf |
 
-Block records, the crossings (doc/crossings.rst), the drift at a held code (doc/drift.rst), the mismatch split (doc/mismatch.rst) and the core's layout (doc/blocks/layout.rst) are in doc/. What is not met or not built yet stands in `signoff/pending`, which CI prints.
+Block records, the crossings (doc/crossings.rst), the drift at a held code (doc/drift.rst), the mismatch split (doc/mismatch.rst), the model and its sweep (doc/model.rst), the logic (doc/logic.rst) and the core's layout (doc/blocks/layout.rst) are in doc/. What is not met or not built stands in `signoff/pending`, which CI prints. It holds no row or part now.
 
 ## Use
 
