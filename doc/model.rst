@@ -120,7 +120,7 @@ It takes about one minute on one core, most of it for the bias block's 64 operat
 Results
 -------
 
-The figures below come from ``signoff sim signoff/rutlaf.toml model --corner CORNER --samples 0 -j 1 --out build/sweep/CORNER``, which ``make sweep`` ran at commit e04e875. The same command with ``--out build/sim/model_CORNER`` at commit 446b245 printed the same figures at all six corners. The model's cutoff and the transistors' are both at code 32. The transistors are the whole circuit with the core extracted (wiring capacitance) and every other block from its schematic with junction areas and estimated wire loads. The calibrated code of the transistors is the whole-circuit cal testbench's, from the README's sign-off run at commit cb8caa1, and was not run here.
+The figures below come from ``signoff sim signoff/rutlaf.toml model --corner CORNER --samples 0 -j 1 --out build/sweep/CORNER``, which ``make sweep`` ran at commit e04e875. The same command with ``--out build/sim/model_CORNER`` at commit 446b245, and ``make sweep`` at commit 00d4837, printed the same figures at all six corners, as did the sign-off in ``.ci/run`` on a clean clone of commit cf805f5. The model's cutoff and the transistors' are both at code 32. The transistors are the whole circuit with the core extracted (wiring capacitance) and every other block from its schematic with junction areas and estimated wire loads. The calibrated code of the transistors is the whole-circuit cal testbench's, from the README's sign-off run at commit cb8caa1, and was not run here.
 
 .. list-table::
    :header-rows: 1
@@ -189,7 +189,7 @@ Sweep of the tuning range
 
 ``make sweep`` runs the model bench at every corner through signoff, then the model alone over all 64 codes with that corner's parameters, three corners at a time. It writes build/sweep/sweep.csv (corner, code, f3db_hz, one row per corner and code) and build/sweep/calibrated.csv (corner, the code that the model's calibration picks, and its cutoff). It takes about nine minutes on three cores.
 
-The figures below come from ``make sweep`` at commit e04e875 (model only, with each corner's parameters from the model bench runs above). The cutoff rises with every code at every corner, by 2.7% to 2.9% a code at code 0 and 1.0% a code at code 63.
+The figures below come from ``make sweep`` at commit e04e875 (model only, with each corner's parameters from the model bench runs above). ``make sweep`` at commit 00d4837 gave the same figures and the data of the datasheet's curve of cutoff against code. The cutoff rises with every code at every corner, by 2.7% to 2.9% a code at code 0 and 1.0% a code at code 63.
 
 .. list-table::
    :header-rows: 1
@@ -244,7 +244,7 @@ Planted fault
 
 tests/faults/dac_msb_units.patch draws the DAC's most significant bit (XB5 in circuits/bias.spice) with the 16 units of XB4 instead of 32, as a line copied from the bit below would be. Code 32 then carries 51 units instead of 67, so G falls by only about 31% from code 32 to code 0 and the DAC is no longer monotonic. The [[fault]] entry in signoff/rutlaf.toml names spec:tune_down, which it must fail.
 
-The check was run as signoff's faults check runs it, on a copy of the project at commit b498877 with the patch applied and the drawn core's GDS copied in (``signoff run signoff/rutlaf.toml --only =spec --items=tune_down -j 3`` in the copy). tune_down failed at all six corners, at 30.3% to 31.3% against its limit of 40%, so the fault is caught. The whole ``signoff run``, whose faults check also needs a clean run of every row, was not run.
+The check was run as signoff's faults check runs it, on a copy of the project at commit b498877 with the patch applied and the drawn core's GDS copied in (``signoff run signoff/rutlaf.toml --only =spec --items=tune_down -j 3`` in the copy). tune_down failed at all six corners, at 30.3% to 31.3% against its limit of 40%, so the fault is caught. The whole ``signoff run signoff/rutlaf.toml`` in ``.ci/run`` on a clean clone of commit cf805f5 then passed every row and caught all three of its planted faults, this one among them.
 
 Not run
 -------
@@ -255,4 +255,3 @@ Not run
 - The series rppd of each node and the OTA's internal poles are not in the model (see Results).
 - The sweep was run at the six corners of the sign-off, not at the crossings ss_hot and the bcs and wcs variants of doc/crossings.rst.
 - Verilator was not used. Icarus runs one corner's sweep in about three minutes.
-- The whole signoff run, with the faults check and its clean run of every row, was not run. The fault was checked on a patched copy of the project (see above).
