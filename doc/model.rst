@@ -8,13 +8,13 @@ Equations
 
 Every voltage of the core is taken from vcm. OTA n drives its output node with
 
-.. code-block:: none
+::
 
     i(n) = G(n) (v(inp) - v(inm) + vos(n)) - gout(n) v(out)
 
 where G, gout and vos follow the OTA's tail current. The five node equations are those of the core's instance table (see Core):
 
-.. code-block:: none
+::
 
     C1 dv1/dt = i(t1) + i(12)       t1: vin, v1 -> v1      12: vcm, v2 -> v1
     C2 dv2/dt = i(21) + i(23)       21: v1, vcm -> v2      23: vcm, v3 -> v2
