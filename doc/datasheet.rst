@@ -104,7 +104,7 @@ With en low every block is off. The five filter nodes and vout are held at vdd t
 Results
 -------
 
-Every figure below was printed by one CI run, ``.ci/run`` on a clean clone of commit cf805f5. That commit's circuits, testbenches, model and logic are those that this datasheet describes. Two sign-off runs inside it made the figures:
+Every figure below was printed by one CI run, ``.ci/run`` on a clean clone of commit bb28e28. The run at cf805f5 printed the same figures. That commit's circuits, testbenches, model and logic are those that this datasheet describes. Two sign-off runs inside it made the figures:
 
 ==========  ==========================================  ===========================================
 Run         Command                                     Verdict
@@ -520,7 +520,7 @@ Calibrated response
 .. figure:: datasheet/response.png
    :width: 100%
 
-   Gain from vin to vout with 2 pF on vout after calibration, the final code held, at the six corners. The dotted lines mark 30 kHz on the left and 8 kHz on the right, where the grey band is the cutoff's window from 9.5 kHz to 10.5 kHz. Extracted core, from the cal testbench's AC run (spec/cal/CORNER/cal_ac.txt) of the rutlaf run at cf805f5.
+   Gain from vin to vout with 2 pF on vout after calibration, the final code held, at the six corners. The dotted lines mark 30 kHz on the left and 8 kHz on the right, where the grey band is the cutoff's window from 9.5 kHz to 10.5 kHz. Extracted core, from the cal testbench's AC run (spec/cal/CORNER/cal_ac.txt) of the rutlaf run at bb28e28.
 
 Output noise density
 ~~~~~~~~~~~~~~~~~~~~
@@ -528,7 +528,7 @@ Output noise density
 .. figure:: datasheet/noise.png
    :width: 70%
 
-   Output noise density at vout at tt after calibration, from .noise with the code held. The grey band is the integration band from 100 Hz to 20 kHz. Extracted core, from the noise testbench (spec/noise/tt/noise.txt) of the rutlaf run at cf805f5.
+   Output noise density at vout at tt after calibration, from .noise with the code held. The grey band is the integration band from 100 Hz to 20 kHz. Extracted core, from the noise testbench (spec/noise/tt/noise.txt) of the rutlaf run at bb28e28.
 
 Cutoff against code
 ~~~~~~~~~~~~~~~~~~~

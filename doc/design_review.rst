@@ -59,7 +59,7 @@ Findings R1 to R9
      - Three 16-sample rows at three corners would take 33 min of CI.
      - none
      - Sample rows run at the typical corner only.
-     - A whole run of .ci/run on a clean clone of commit cf805f5 took about 54 minutes on 8 cores, which is over the 30 minutes aimed at: 321 s for the core's sign-off (while another sign-off run still used one core), 2519 s for the filter's rows and 184 s for its three planted faults, with six corners and 16 samples at tt. The run at cb8caa1, before the model, logic and flow testbenches existed, took about 29 minutes. The restart testbench, the longest run, started 22 minutes into the filter's rows, after every cal run, and ran alone for the last 11 of its 18.7 minutes. The testbenches keep ngspice's usual trtol and stop the host's clock after 90 periods, which halved the time points of a cal run (doc/failures.rst). The first circuit's run took 11.6 minutes.
+     - A whole run of .ci/run on a clean clone of commit bb28e28 took about 40 minutes on 8 cores, which is over the 30 minutes aimed at: 263 s for the core's sign-off, 1947 s for the filter's rows and 173 s for its three planted faults, with six corners and 16 samples at tt. The run at cb8caa1, before the model, logic and flow testbenches existed, took about 29 minutes, and the run at cf805f5 took about 54 minutes while another sign-off run shared the machine. The restart testbench, the longest run, started about 17 minutes into the filter's rows, after every cal run, and ran mostly alone for its last minutes (14.5 minutes in all). The testbenches keep ngspice's usual trtol and stop the host's clock after 90 periods, which halved the time points of a cal run (doc/failures.rst). The first circuit's run took 11.6 minutes.
 
 Second reading
 --------------

@@ -120,7 +120,7 @@ It takes about one minute on one core, most of it for the bias block's 64 operat
 Results
 -------
 
-The figures below come from ``signoff sim signoff/rutlaf.toml model --corner CORNER --samples 0 -j 1 --out build/sweep/CORNER``, which ``make sweep`` ran at commit e04e875. The same command with ``--out build/sim/model_CORNER`` at commit 446b245, and ``make sweep`` at commit 00d4837, printed the same figures at all six corners, as did the sign-off in ``.ci/run`` on a clean clone of commit cf805f5. The model's cutoff and the transistors' are both at code 32. The transistors are the whole circuit with the core extracted (wiring capacitance) and every other block from its schematic with junction areas and estimated wire loads. The calibrated code of the transistors is the whole-circuit cal testbench's, from the README's sign-off run at commit cb8caa1, and was not run here.
+The figures below come from ``signoff sim signoff/rutlaf.toml model --corner CORNER --samples 0 -j 1 --out build/sweep/CORNER``, which ``make sweep`` ran at commit e04e875. The same command with ``--out build/sim/model_CORNER`` at commit 446b245, and ``make sweep`` at commit 00d4837, printed the same figures at all six corners, as did the sign-off in ``.ci/run`` on clean clones of commits cf805f5 and bb28e28. The model's cutoff and the transistors' are both at code 32. The transistors are the whole circuit with the core extracted (wiring capacitance) and every other block from its schematic with junction areas and estimated wire loads. The calibrated code of the transistors is the whole-circuit cal testbench's, from the README's sign-off run at commit cb8caa1, and was not run here.
 
 .. list-table::
    :header-rows: 1

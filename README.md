@@ -22,7 +22,7 @@ The datasheet, doc/datasheet.rst, is the guide for using the IP. It gives the po
 
 ## Results
 
-The figures below are the worst over the corners that each row is judged at. They were printed by one CI run, `.ci/run` on a clean clone of commit cf805f5, whose circuits, testbenches, model and logic are those of this commit. Inside it, `signoff run signoff/rutlaf.toml` and `signoff run signoff/core.toml` both ended SIGNOFF PASS, and the three planted faults of the filter and the one of the core were caught. The whole run took about 54 minutes on 8 cores, over the 30 minutes aimed at (doc/design_review.rst, R9). The corners are tt, ss_cold and ff_hot and the project's own ff_cold, tt_cold_smallcap and tt_hot_largecap, defined in signoff/rutlaf.toml.
+The figures below are the worst over the corners that each row is judged at. They were printed by one CI run, `.ci/run` on a clean clone of commit bb28e28, whose circuits, testbenches, model and logic are those of this commit. The run at cf805f5, before the testbenches shared their held-code pins, printed the same figures. Inside it, `signoff run signoff/rutlaf.toml` and `signoff run signoff/core.toml` both ended SIGNOFF PASS, and the three planted faults of the filter and the one of the core were caught. The whole run took about 40 minutes on 8 cores, over the 30 minutes aimed at (doc/design_review.rst, R9). The corners are tt, ss_cold and ff_hot and the project's own ff_cold, tt_cold_smallcap and tt_hot_largecap, defined in signoff/rutlaf.toml.
 
 The source column says what was simulated. "Extracted core" is the whole circuit with the core as drawn and extracted (wiring capacitance), every other block as its schematic with junction areas and estimated wire loads, and the calibration logic co-simulated in Icarus. "Schematic" is one block's testbench on its schematic. "Model" is the real-number model (doc/model.rst), with its parameters made from block simulations in the same run. "RTL" is cal_sar in Icarus, and "routed layout" is cal_sar after the stock OpenROAD flow, timed by the flow itself (doc/logic.rst).
 
