@@ -36,11 +36,12 @@ module cal_sar #(
   logic [1:0]  retune_meta;
   logic [1:0]  rate;
   logic        lost;
+  logic        park;
   logic        starting;
   logic [3:0]  step;
   logic [2:0]  index;
   logic        pair;
-  logic        falling;
+  logic        too_fast;
   logic [15:0] count;
   logic [15:0] interval;
   logic        due;
@@ -69,9 +70,9 @@ module cal_sar #(
     end
   end
 
-  // Remember a lost clock until the first rising edge after clk_lost falls
-  // clk_lost rises only while the clock is stopped, so it sets the flag without an edge, and the
-  // sequencer acts on the flag at the first edge of the returning clock.
+  // Hold the clock-loss flag until a rising edge finds clk_lost low
+  // The detector releases clk_lost just after the returning clock's first edge, so the flag is
+  // still set at that edge, and the sequencer sees it there or at the next rising edge.
   always_ff @(posedge clk or posedge clk_lost) begin
     if (clk_lost) lost <= 1'b1;
     else          lost <= 1'b0;
@@ -106,8 +107,8 @@ module cal_sar #(
 
   // Count periods from the end of the search or of the last pair, saturating
   always_ff @(posedge clk or negedge en) begin
-    if (!en)                 count <= 16'd0;
-    else if (!done || pair)  count <= 16'd0;
+    if (!en)                    count <= 16'd0;
+    else if (!done || pair)     count <= 16'd0;
     else if (count != 16'hffff) count <= count + 16'd1;
   end
 
@@ -121,7 +122,7 @@ module cal_sar #(
       done     <= 1'b0;
       intg_q   <= 1'b0;
       pair     <= 1'b0;
-      falling  <= 1'b0;
+      too_fast <= 1'b0;
       low_q    <= 1'b0;
       high_q   <= 1'b0;
       hold_q   <= 1'b0;
@@ -146,7 +147,7 @@ module cal_sar #(
         if (index == 3'd0) begin
           done <= 1'b1;
         end else begin
-          index             <= index - 3'd1;
+          index              <= index - 3'd1;
           code[index - 3'd1] <= 1'b1;
         end
       end else begin
@@ -172,16 +173,15 @@ module cal_sar #(
       end else if (step == DECIDE) begin
         step <= 4'd0;
         if (index == 3'd1) begin
-          // The first trial, with the smaller step, decides whether G is too large
-          falling <= cmp;
-          index   <= 3'd0;
-          low_q   <= 1'b0;
-          high_q  <= 1'b1;
+          // Keep the first verdict and enlarge the step for the second trial
+          too_fast <= cmp;
+          index    <= 3'd0;
+          low_q    <= 1'b0;
+          high_q   <= 1'b1;
         end else begin
-          // The second trial, with the larger step, decides whether G is too small
-          // Two verdicts that contradict each other keep the code.
-          if (falling && cmp && code != 6'd0)         code <= code - 6'd1;
-          else if (!falling && !cmp && code != 6'd63) code <= code + 6'd1;
+          // Move the code only when both trials agree
+          if (too_fast && cmp && code != 6'd0)         code <= code - 6'd1;
+          else if (!too_fast && !cmp && code != 6'd63) code <= code + 6'd1;
           pair   <= 1'b0;
           high_q <= 1'b0;
           hold_q <= 1'b0;
@@ -191,7 +191,7 @@ module cal_sar #(
         intg_q <= step >= INTEGRATE_FIRST && step <= INTEGRATE_LAST;
       end
     end else if (run && due && !lost) begin
-      // Hold vthr, power the replica and scale its step down for the first trial
+      // Hold vthr, power the replica and shrink its step for the first trial
       pair     <= 1'b1;
       starting <= 1'b1;
       step     <= 4'd0;
@@ -201,9 +201,14 @@ module cal_sar #(
     end
   end
 
+  // Park az high and strobe low while en is low or the clock is lost
+  // A clock that returns with a falling edge would otherwise load az and strobe from the step
+  // that was abandoned, and show them for half a period after the rising edge that restarts.
+  assign park = !en || lost;
+
   // Move az and strobe on falling edges, half a period clear of intg
-  always_ff @(negedge clk or negedge en) begin
-    if (!en) begin
+  always_ff @(negedge clk or posedge park) begin
+    if (park) begin
       az_trial <= 1'b1;
       strobe_q <= 1'b0;
     end else begin
