@@ -8,9 +8,9 @@
 .include comparator.spice
 .include sg13g2_stdcell.spice
 
-* The calibration logic (cal_sar) drives the logic-side pins and reads cmp.
-.subckt rutlaf vin vout iref vstep vthr run rep_on az intg strobe code5 code4 code3 code2 code1 code0 cmp
-+ vdd vss
+* The calibration logic (cal_sar) drives the logic-side pins and reads cmp, retune and clk_lost.
+.subckt rutlaf vin vout iref vstep vthr run rep_on az intg strobe step_low step_high hold code5 code4 code3 code2
++ code1 code0 cmp retune1 retune0 clk_lost vdd vss
 
 * Enable and replica power
 xrun_buf en run vdd vss sg13g2_buf_1
@@ -40,6 +40,16 @@ xintg_inv intgb intg vdd vss sg13g2_inv_1
 xstrobe_buf strobe_a strobe vdd vss sg13g2_buf_1
 xcmp_buf cmp decision vdd vss sg13g2_buf_1
 
+* Re-tune step scale and vthr hold, loaded until their switches are drawn
+xstep_low_buf step_low_a step_low vdd vss sg13g2_buf_1
+xstep_high_buf step_high_a step_high vdd vss sg13g2_buf_1
+xhold_buf hold_a hold vdd vss sg13g2_buf_1
+
+* Tie the re-tune off and the clock-loss flag low until the detector is built
+xretune1_tie retune1 vdd vss sg13g2_tielo
+xretune0_tie retune0 vdd vss sg13g2_tielo
+xclk_lost_tie clk_lost vdd vss sg13g2_tielo
+
 * Analog blocks
 xbias iref en enb d5 d4 d3 d2 d1 d0 d5b d4b d3b d2b d1b d0b rep_en rep_enb
 + ib_rep2 ib_rep3 ib_rep4 ib_rep5 ib_rep6 ib_rep7 ib_rep8
@@ -66,6 +76,9 @@ xw_azb azb vss cparasitic c=10f
 xw_intg intg_a vss cparasitic c=10f
 xw_intgb intgb vss cparasitic c=10f
 xw_strobe strobe_a vss cparasitic c=5f
+xw_step_low step_low_a vss cparasitic c=10f
+xw_step_high step_high_a vss cparasitic c=10f
+xw_hold hold_a vss cparasitic c=5f
 xw_d5 d5 vss cparasitic c=8f
 xw_d4 d4 vss cparasitic c=8f
 xw_d3 d3 vss cparasitic c=8f
