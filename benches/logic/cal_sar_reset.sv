@@ -5,17 +5,22 @@
 module cal_sar_reset;
 
   localparam realtime HALF_PERIOD = 1e9 / 32768.0 / 2.0;
-  localparam int OUTPUTS = 12;
-  localparam logic [OUTPUTS-1:0] CLEARED = 12'b001000_100000;
+  localparam int OUTPUTS = 15;
+  localparam logic [OUTPUTS-1:0] CLEARED = 15'b001000000_100000;
 
   logic       clk;
   logic       en;
   logic       cmp;
+  logic [1:0] retune;
+  logic       clk_lost;
   logic       run;
   logic       rep_on;
   logic       az;
   logic       intg;
   logic       strobe;
+  logic       step_low;
+  logic       step_high;
+  logic       hold;
   logic       done;
   logic [5:0] code;
 
@@ -27,17 +32,20 @@ module cal_sar_reset;
 
   cal_sar dut (.*);
 
-  assign outputs = {run, rep_on, az, intg, strobe, done, code};
+  assign outputs = {run, rep_on, az, intg, strobe, step_low, step_high, hold, done, code};
 
   always @(posedge clk) clock_edges++;
 
   function automatic string output_name(input int position);
     case (position)
-      11:      return "run";
-      10:      return "rep_on";
-      9:       return "az";
-      8:       return "intg";
-      7:       return "strobe";
+      14:      return "run";
+      13:      return "rep_on";
+      12:      return "az";
+      11:      return "intg";
+      10:      return "strobe";
+      9:       return "step_low";
+      8:       return "step_high";
+      7:       return "hold";
       6:       return "done";
       default: return $sformatf("code[%0d]", position);
     endcase
@@ -85,7 +93,7 @@ module cal_sar_reset;
     clk = 1'b0;
     #100;
 
-    // Drive en low while cmp stays unknown
+    // Drive en low while cmp, retune and clk_lost stay unknown
     en = 1'b0;
     #1;
     check("1 ns after en fell");
@@ -94,6 +102,8 @@ module cal_sar_reset;
 
     // Run a search part of the way, stop the clock, and check that en low alone clears it
     cmp = 1'b1;
+    retune = 2'b00;
+    clk_lost = 1'b0;
     #(1us);
     en = 1'b1;
     repeat (30) begin
@@ -122,8 +132,44 @@ module cal_sar_reset;
     #(1ms);
     check("1 ms later");
 
-    if (clock_edges != 120)
-      $fatal(1, "logic_reset: %0d rising clock edges instead of 120", clock_edges);
+    // Run a search and into a re-tune pair, stop the clock, and clear inside the pair
+    retune = 2'b01;
+    #(10us);
+    en = 1'b1;
+    repeat (150) begin
+      #(HALF_PERIOD) clk = 1'b1;
+      #(HALF_PERIOD) clk = 1'b0;
+    end
+    if (done !== 1'b1 || hold !== 1'b1 || step_low !== 1'b1 || rep_on !== 1'b1)
+      report_setup("no re-tune pair 150 periods after en");
+    #(10us);
+    en = 1'b0;
+    #1;
+    check("1 ns after en fell inside a pair, clock stopped");
+
+    // Enter a pair again, raise clk_lost as the stopped clock does, and clear with the flag set
+    #(10us);
+    en = 1'b1;
+    repeat (150) begin
+      #(HALF_PERIOD) clk = 1'b1;
+      #(HALF_PERIOD) clk = 1'b0;
+    end
+    if (hold !== 1'b1)
+      report_setup("no re-tune pair 150 periods after the second en");
+    #(10us);
+    clk_lost = 1'b1;
+    #1;
+    if (hold !== 1'b0 || rep_on !== 1'b0 || az !== 1'b1)
+      report_setup("clk_lost did not park the pair");
+    #(10us);
+    en = 1'b0;
+    #1;
+    check("1 ns after en fell with clk_lost high");
+    #(1ms);
+    check("1 ms later, clk_lost still high");
+
+    if (clock_edges != 420)
+      $fatal(1, "logic_reset: %0d rising clock edges instead of 420", clock_edges);
     if (wrong != 0)
       $fatal(1, "logic_reset: %0d outputs at the wrong level after en fell", wrong);
     $display("logic_reset: %0d checks of %0d outputs", checks, OUTPUTS);
