@@ -18,6 +18,15 @@ set_load 0.01 [all_outputs]
 # through the two-flip-flop synchroniser, while every other flip-flop loads its own cleared level.
 set_false_path -from [get_ports en]
 
+# Leave retune untimed. It is a static setting that reaches the logic only through its own
+# two-flip-flop synchroniser.
+set_false_path -from [get_ports {retune[*]}]
+
+# Leave clk_lost untimed. It comes from the clock-loss detector while the clock is stopped and sets
+# its flag asynchronously. The flag parks the outputs at once and is read by the sequence only at
+# rising edges, and a rising edge clears it.
+set_false_path -from [get_ports clk_lost]
+
 # cmp comes from the comparator's latch, strobed on the falling edge before cmp is read.
 # The comparator resolves 0.5 mV in about 0.3 us, and 5 us leaves room for smaller inputs.
 set_input_delay -clock clk -clock_fall -max 5000 [get_ports cmp]
