@@ -202,3 +202,12 @@ Corner slack report stopped the final step
 
 Testbench edge race at en
    The logic testbench first raised en in the same time step as a rising clock edge, just after the edge that ended its two-cycle pause. The bench counted that edge, while the synchroniser had already taken it or not according to Icarus's order, and the case read 75 cycles instead of 76. en now changes a quarter period away from a clock edge.
+
+Stale az and strobe after a lost clock
+   The re-tune logic as first written parked az and strobe on a lost clock only by gating them with the clock-loss flag. Their falling-edge flip-flops kept running, so a clock that returned with a falling edge loaded them from the step that had been abandoned, and once the next rising edge cleared the flag they showed that step for half a period: az low, and strobe high if the clock had stopped at a decision step, with the search already back in its reset state or the pair abandoned. The logic testbench's two clock-loss cases failed on that version (az fell at the first rising edge after the clock returned). The flag now also sets az's flip-flop and clears strobe's asynchronously, as en low does, and both cases pass.
+
+Testbench crash on an array argument
+   The re-tune cases first passed their expected codes to a checking function as a dynamic array. Icarus 13 compiled it and crashed with a segmentation fault at the first call, and it refuses unpacked array arguments outright. The codes are now separate arguments.
+
+Re-tune cases started on the previous case's count
+   The testbench's wait for done read the count of rising edges in the same time step as the en rise that resets it, before the reset had run. After a case with pairs the old count was over the 120-edge cap, so the wait returned at once and the drift meant for the pairs was applied at the start of the search, which then found the drifted code. Five cases failed. The waits now start 1 ns after they are called.
