@@ -17,7 +17,8 @@ CHECKS = ("setup", "hold")
 THREADS = 1
 
 # Agreement between a corner's slack and the flow's own worst, in ns
-# The corner report keeps four decimals and the metrics six.
+# The corner report keeps four decimals. The metrics keep six significant digits, so a large slack
+# loses its last decimals there (9154.23 ns), and half a unit of the sixth digit is allowed on top.
 SLACK_AGREEMENT = 1e-3
 
 ROUTE_COUNTS = (
@@ -95,7 +96,8 @@ def read_corner_slack(path):
 def worst_slack(slacks, check, flow_worst):
     """The worst corner's slack, which must agree with the flow's own worst over all corners."""
     worst = min(slacks[(corner, check)] for corner in CORNERS)
-    if abs(worst - flow_worst) > SLACK_AGREEMENT:
+    rounding = 0.5 * 10.0 ** (math.floor(math.log10(abs(flow_worst))) - 5) if flow_worst else 0.0
+    if abs(worst - flow_worst) > SLACK_AGREEMENT + rounding:
         raise FlowError(f"{check} slack: worst corner {worst:.4f} ns, flow's worst {flow_worst:.4f} ns")
     return worst
 

@@ -34,6 +34,8 @@ module cal_sar #(
 
   logic [1:0]  sync;
   logic [1:0]  retune_meta;
+  logic [1:0]  retune_sampled;
+  logic [1:0]  retune_last;
   logic [1:0]  rate;
   logic        lost;
   logic        park;
@@ -60,13 +62,19 @@ module cal_sar #(
   end
 
   // Bring the re-tune rate into the clock domain
+  // A host that changes both bits at once can show a mixed value for one edge if they are skewed,
+  // which could end a running pair or start an early one, so the rate moves only after two equal samples.
   always_ff @(posedge clk or negedge en) begin
     if (!en) begin
-      retune_meta <= 2'b00;
-      rate        <= 2'b00;
+      retune_meta    <= 2'b00;
+      retune_sampled <= 2'b00;
+      retune_last    <= 2'b00;
+      rate           <= 2'b00;
     end else begin
-      retune_meta <= retune;
-      rate        <= retune_meta;
+      retune_meta    <= retune;
+      retune_sampled <= retune_meta;
+      retune_last    <= retune_sampled;
+      if (retune_sampled == retune_last) rate <= retune_sampled;
     end
   end
 

@@ -55,6 +55,15 @@ class CornerSlackTest(unittest.TestCase):
         with self.assertRaises(run_flow.FlowError):
             run_flow.worst_slack(slacks, "hold", 0.3)
 
+    def test_rounded_large_worst_accepted(self):
+        slacks = {("slow", "setup"): 9154.2336, ("fast", "setup"): 9154.8502}
+        self.assertEqual(run_flow.worst_slack(slacks, "setup", 9154.23), 9154.2336)
+
+    def test_large_worst_beyond_rounding_refused(self):
+        slacks = {("slow", "setup"): 9154.2436, ("fast", "setup"): 9154.8502}
+        with self.assertRaises(run_flow.FlowError):
+            run_flow.worst_slack(slacks, "setup", 9154.23)
+
     def test_missing_corner_refused(self):
         with self.assertRaises(run_flow.FlowError):
             run_flow.read_corner_slack(CASES / "flow_slack_no_fast.rpt")
