@@ -104,7 +104,7 @@ With retune not 00 and the clock running after done, cal_sar runs re-tune pairs 
    * - 11
      - 32768 periods (1 s)
 
-The counter is compared with the interval that retune selects at each edge, so a change to a shorter interval that has already passed starts a pair at the third rising edge after the change. A pair is the search's own sequence at the held code, 30 periods in all. Edges are counted from the edge that starts the pair:
+The counter is compared with the interval that retune selects at each edge, so a change to a shorter interval that has already passed starts a pair at the fifth rising edge after the change. A pair is the search's own sequence at the held code, 30 periods in all. Edges are counted from the edge that starts the pair:
 
 .. list-table::
    :header-rows: 1
@@ -142,7 +142,7 @@ The code moves only when both trials agree:
      -
      - unchanged
 
-retune set to 00 inside a pair ends it at the third rising edge after the change, with the code unchanged. Both retune bits are sampled at the same edge, so a host that changes both at once can present 00 for one edge if the bits are skewed, and that ends a running pair. Change one bit at a time through 11 (01, 11, 10) to avoid that.
+retune set to 00 inside a pair ends it at the fifth rising edge after the change, with the code unchanged. Both retune bits pass through two flip-flops, and the logic takes a new rate only when two successive samples agree. A host that changes both bits at once, with some skew between them, can therefore show a mixed value for one edge without ending a running pair or starting an early one.
 
 Clock loss
 ----------
@@ -202,7 +202,7 @@ Results
      - 0 at least
      - routed layout, extracted by the flow
    * - Worst hold slack, slow and fast corners (flow.hold_slack_ns)
-     - 0.117 ns (fast), 0.276 ns at slow
+     - 0.124 ns (fast), 0.295 ns at slow
      - 0 at least
      - routed layout, extracted by the flow
 
@@ -318,10 +318,10 @@ and ten re-tune cases. A decision moved after the search stands for a drift that
      - Every output cleared 1 ns after en falls, then a normal search
      - 44
    * - retune 11, search to 40, retune 01 after 100 periods, then 10 20 periods after that pair
-     - A pair at the third rising edge after the change to 01, the next 2048 periods after it ends. Code kept
+     - A pair at the fifth rising edge after the change to 01, the next 2048 periods after it ends. Code kept
      - 40
    * - retune 01, search to 30, decision moved to 27, retune 10 in the first pair's auto-zero, then 00 12 periods into the second pair
-     - The first pair ends normally at 29, the second starts 2048 periods later and ends at the third rising edge after the change to 00 with 29 kept, and no pair follows in 200 periods
+     - The first pair ends normally at 29, the second starts 2048 periods later and ends at the fifth rising edge after the change to 00 with 29 kept, and no pair follows in 200 periods
      - 29
    * - retune 01, search to 20, decision moved to 17. The clock is held low in the first pair's second integration (trip 4 periods), then held high in the second pair just before its first strobe (trip 1.5 periods), each for 10 periods. Then retune 00 and a 1 ms stop
      - Outputs parked at each trip, both pairs abandoned at 20, each next pair 64 periods after the first rising edge back, the third pair ends at 19, and code and done stay through the last stop with clk_lost high
@@ -382,7 +382,7 @@ Flow
 
 The script reads the flow's own reports. Violations are the sum of the detailed router's DRC errors and antenna nets (5_2_route.json) and the final max slew, max capacitance and max fanout violations (6_report.json), and the router's DRC report must be empty when its count is zero. flow/corner_slack.tcl, run by the flow after its final report, writes the worst setup and hold slack of each corner. The script takes the worse corner for each check, and that must agree within 1 ps with the flow's own worst over both corners. A missing or unreadable report stops the script with no figure. The tests in tests/test_flow.py cover this reading.
 
-The routed block has 376 cells besides fill (45 flip-flops, 51 buffers and 22 inverters among them) on 5265 um2, 49% of the core, and the flow's hold repair found nothing to repair. The worst setup path runs from the falling-edge register of az to the az port, and the worst hold path is the second stage of the retune synchroniser at the fast corner. The clock-loss flag's release reaches the asynchronous set of az's and strobe's falling-edge flip-flops, and the flow times that as a recovery and removal check against the falling edge (15.26 us of slack or more).
+The routed block has 395 cells besides fill (49 flip-flops, 51 buffers and 30 inverters among them) on 5536 um2, 52% of the core, and the flow's hold repair found nothing to repair. The worst setup path runs from the falling-edge register of az to the az port, and the worst hold path runs from the first to the second stage of the retune synchroniser at the fast corner. The clock-loss flag's release reaches the asynchronous set of az's and strobe's falling-edge flip-flops, and the flow times that as a recovery and removal check against the falling edge (15.26 us of slack or more).
 
 Not run
 -------
