@@ -206,11 +206,7 @@ Results
      - 0 at least
      - routed layout, extracted by the flow
 
-Every figure was printed at commit d4e0fed by::
-
-    signoff sim signoff/rutlaf.toml BENCH --corner tt --samples 0 -j 1 --out build/sim/BENCH
-
-with BENCH set to logic_bench, logic_reset and flow in turn. The logic's rows have no analog corner, so signoff runs each bench once and reports it at tt. ``make logic``, ``make reset`` and ``make flow`` run the same benches without signoff, and printed the same figures at that commit. The whole sign-off has not been run on this logic. The planted fault tests/faults/comparator_level.patch, which clears the trial bit on cmp low, made all 82 cases fail when it was applied to a copy of the project at d4e0fed and the testbench was run with ``benches/logic/run bench``. signoff's own fault run has not been repeated on this logic.
+Every figure was printed at commit b4e9587 by ``make logic``, ``make reset`` and ``make flow``, which run the same benches as signoff's logic_bench, logic_reset and flow. At commit d4e0fed, before the rate took two equal samples, ``signoff sim signoff/rutlaf.toml BENCH --corner tt --samples 0`` printed the same case and output counts, and the same flow figures but for 0.117 ns of hold slack at fast and 0.276 ns at slow. The logic's rows have no analog corner, so signoff runs each bench once and reports it at tt. The whole sign-off has not been run on this logic. The planted fault tests/faults/comparator_level.patch, which clears the trial bit on cmp low, made all 82 cases fail when it was applied to a copy of the project at b4e9587 and the testbench was run with ``benches/logic/run bench``. signoff's own fault run has not been repeated on this logic.
 
 The whole-circuit cal testbench (``signoff sim signoff/rutlaf.toml cal --corner tt --samples 0``, core extracted) was run on the tree of commit 7b37ecb, whose circuits, logic and cal testbench d4e0fed keeps, and on an unchanged copy of commit 1cb6096, before the new pins, side by side:
 
