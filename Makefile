@@ -89,9 +89,13 @@ logic:
 flow:
 	$(PYTHON) flow/run_flow.py $(BUILD)/flow
 
-# Run the whole sign-off
+# Run the filter's whole sign-off, with the restart run on one core beside the rows
 signoff: rtl
-	signoff run signoff/rutlaf.toml
+	signoff run signoff/restart.toml -j 1 > $(BUILD)/signoff_restart.log 2>&1 & \
+	signoff run signoff/rutlaf.toml -j 7; rows=$$?; \
+	wait $$!; restart=$$?; \
+	tail -n 1 $(BUILD)/signoff_restart.log; \
+	[ $$rows -eq 0 ] && [ $$restart -eq 0 ]
 
 clean:
 	rm -rf $(BUILD)
