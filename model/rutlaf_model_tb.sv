@@ -14,7 +14,7 @@ module rutlaf_model_tb;
   localparam int  MOST_CLOCKS = 200;
   localparam int  CORE_OUTPUTS = 10;
   localparam int  REPLICA = 10;
-  localparam real UPDATE = 1e-3;                   // s between moves of temperature or supply
+  localparam real NUDGE = 0.01;                    // K a move of the temperature along a ramp
   localparam real RAMP_LOW = 0.0;                  // C
   localparam real RAMP_HIGH = 70.0;                // C
   localparam real GRID = 0.5;                      // K between samples of a ramp
@@ -230,7 +230,7 @@ module rutlaf_model_tb;
     next = GRID;
     elapsed = 0.0;
     while (elapsed < span) begin
-      #(UPDATE * 1e9);
+      #(NUDGE / rate * 1e9);
       elapsed = $realtime * 1e-9 - began;
       if (elapsed > span) elapsed = span;
       temperature = from + (target > from ? rate : -rate) * elapsed;
@@ -387,6 +387,7 @@ module rutlaf_model_tb;
       report_cutoff(found);
       $display("result calibrated %0d %0d", found, found);
     end else if (mode == "cutoff") begin
+      print_sample("held", held);
       report_cutoff(held);
     end else if (mode == "calibrate") begin
       calibrate(found);

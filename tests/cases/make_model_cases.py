@@ -15,6 +15,8 @@ PASSBAND = 2 * math.pi * 8812.8
 PROTOTYPE = {"t1": 1.1468, "12": 1.1468, "21": 1.3712, "23": 1.3712, "32": 1.9750,
              "34": 1.9750, "43": 1.3712, "45": 1.3712, "54": 1.1468, "t5": 1.1468, "rep": 1.1468}
 G_PER_AMPERE = 10.0
+# Temperature, supply and the factor on G of each condition of the drifting case
+DRIFT = {"cold": (0, 1.2, 1.1), "hot": (70, 1.2, 0.9), "low": (27, 1.08, 1.03), "high": (27, 1.32, 0.97)}
 
 
 def ideal(capacitance=8e-12, design=8e-12):
@@ -38,6 +40,32 @@ def searched(code):
     return "\n".join(lines) + "\n"
 
 
+def drifting(conditions=("cold", "hot", "low", "high")):
+    """The core and replica of searched(31), with G at every current scaled by a known factor at each
+    other condition."""
+    text = searched(31)
+    lines = [line for line in text.splitlines() if not line.startswith("#")]
+    added = ["temperature 0 27", "supply 0 1.2"]
+    for name in conditions:
+        temperature, supply, factor = DRIFT[name]
+        added += [f"{name}_temperature 0 {temperature}", f"{name}_supply 0 {supply}"]
+        for line in lines:
+            key, index, value = line.split()
+            if key == "ota_g":
+                added.append(f"{name}_{key} {index} {float(value) * factor:.9e}")
+            elif key.startswith(("ota_", "dac_")):
+                added.append(f"{name}_{line}")
+    return text + "\n".join(added) + "\n"
+
+
+def stepped(ratio, code=30):
+    """The ideal core with a replica whose G grows by a fixed ratio a code, balanced at code + 0.5."""
+    balance = 0.4 * 8e-12 / (0.662 * 0.05 * 8 / 32768)
+    lines = [line for line in ideal().splitlines() if not line.startswith("dac_rep ")]
+    lines += [f"dac_rep {k} {balance / G_PER_AMPERE * ratio ** (k - code - 0.5):.9e}" for k in range(64)]
+    return "\n".join(lines) + "\n"
+
+
 def table(names, rows):
     """Columns as ngspice's wrdata writes them, with names."""
     return NOTE + " ".join(names) + "\n" + "".join(" ".join(f"{value:.9e}" for value in row) + "\n" for row in rows)
@@ -55,6 +83,11 @@ def main():
     write("model_parameters_code45.txt", searched(45))
     write("model_parameters_garbled.txt", ideal().replace("ota_points 0 2", "ota_points two 2"))
     write("model_parameters_no_points.txt", "".join(line + "\n" for line in ideal().splitlines() if not line.startswith("ota_points")))
+
+    write("model_parameters_drift.txt", drifting())
+    write("model_parameters_drift_unpaired.txt", drifting(("cold", "low", "high")))
+    write("model_parameters_steps2.txt", stepped(1.02))
+    write("model_parameters_steps4.txt", stepped(1.04))
 
     currents = [10e-9, 20e-9, 40e-9, 60e-9]
     rows = [(i, 10.6 * i, 1.6e-2 * i, -6e-4) for i in currents]
