@@ -27,7 +27,7 @@ The tail current of each OTA is the bias block's output for that OTA at the code
 
 The core is advanced with fourth-order Runge-Kutta at a fixed step of at most 1 us, with vin taken as a straight line between steps. That straight line sets the error. Against the exact prototype the model's cutoff reads 0.006% low at 10 kHz, and the error falls with the square of the step (0.0009% at 0.5 us). The -3 dB point is found from the model's own response. A sine at each trial frequency settles for 14 time constants of the slowest pole pair, and its gain is then taken by correlation over two whole periods, against the gain at DC from a settled 10 mV step. Sixteen halvings of the interval on a log scale, then a log-linear interpolation in the last one, give the crossing.
 
-The calibration loop is cal_sar driving the two models below, on a 32.768 kHz clock. The replica integrates the current of one cell into one Ci, since the eight cells are alike and their top plates are joined. Its state is advanced by the exact solution at every edge of az, intg and rep_on and every 50 ns, so the switching instants are exact. The top plate is emptied during az, set to vthr for the window after az falls, lifted by vthr when run sets and the bottom plate rises, and then driven by the OTA, as in replica_cell.
+The calibration loop is cal_sar driving the two models below, on a 32.768 kHz clock. The replica integrates the current of one cell into one Ci, since the eight cells are alike and their top plates are joined. Its state is advanced by the exact solution at every edge of az, intg, rep_on, step_low and step_high, so the switching instants are exact, and every 50 ns while the ramp waits for the strobe after intg falls, so the comparator reads a ramp at most 50 ns old. The steps are left out during intg, when nothing reads the ramp, because they would cost most of the time of a long re-tune run. The top plate is emptied during az, set to vthr for the window after az falls, lifted by vthr when run sets and the bottom plate rises, and then driven by the OTA, as in replica_cell.
 
 Replica and comparator
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -64,6 +64,12 @@ The logic testbench uses these two modules around cal_sar.
    * - step_gain, gout, vcm, window
      - input, with defaults
      - Step attenuation a (0.662), output conductance (0 S), level of zero output current (0.6 V), length of the reset window (4.2 us)
+   * - step_low, step_high
+     - input, with defaults
+     - Scale the step by 1 - d1 or 1 + d2 during a re-tune trial (both low)
+   * - d1, d2
+     - input, with defaults
+     - The two scalings of the step (0.0075 and 0.0225)
 
 .. list-table:: rutlaf_comparator
    :header-rows: 1

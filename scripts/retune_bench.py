@@ -23,7 +23,7 @@ CONDITIONS = {"cold": (0.0, 1.2), "hot": (70.0, 1.2), "low": (27.0, 1.08), "high
 CHECKS = {"check_13c": (13.5, 1.2), "check_48c": (48.5, 1.2), "check_1v14": (27.0, 1.14), "check_1v26": (27.0, 1.26),
           "check_cold_low": (0.0, 1.08), "check_hot_high": (70.0, 1.32)}
 # Dead band of the re-tune pair: d1 = d - s/2 and d2 = d + s/2
-DEAD_BAND = 0.010
+DEAD_BAND = 0.015
 CODE_STEP = 0.015
 TARGET = 10e3
 CORE_OUTPUTS = 10
