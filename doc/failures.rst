@@ -191,6 +191,18 @@ Strings in a case statement
 A cell defined twice in the sign-off's netlist
    The netlist that signoff gives a command bench holds replica_cell twice, once as a listed cell and once inside replica, which includes it. ngspice keeps the first definition, and the bench's netlist reader does the same.
 
+Drift interpolation of a zero figure
+   The model first scaled every G and gout by the product of its relative changes with temperature and supply. A parameter set whose gout is zero at the nominal condition then gave 0 / 0, and the model's cutoff came out as NaN. A figure that is zero at the nominal condition now adds the two changes, as vos does.
+
+Cutoff from G read 0.023% high
+   The re-tune bench first took the -3 dB point from G at half power (-3.01 dB), while the model's own response and the transistor benches take exactly -3 dB. On the ideal prototype it read 10000.1 Hz against 9997.8 Hz. It now takes exactly -3 dB and agrees with the model's response within 0.007%.
+
+Replica steps and temperature updates slowed the re-tune runs
+   The replica was advanced every 50 ns whenever it was powered, which made the limit-cycle search 15 times slower, although nothing reads the ramp during integration. It is now stepped only while the ramp waits for the strobe, and the decisions are unchanged. The ramps then moved the temperature every millisecond, and recomputing every G took 56 s of the slow ramp's run with the clock stopped. The temperature now moves in steps of 0.01 K, and the slow ramp takes 15 s.
+
+Re-tune walk over its stretch limit
+   The walk reads 3.15% against the stretch row's 2.5%. The band is centred half a step below the decision point, and the decision point itself lies below 10 kHz, so the cutoff sits up to 2.25% plus one interval's drift under the decision point's cutoff. Narrowing the dead band to 1.45% gave 3.09%, and to 1.0% gave 2.66% with limit cycles at codes 0 to 4. No fix is made in the loop. The dead band stays at 1.5%, and the stretch row is recorded as missed (see Background re-tune in the model's page).
+
 Calibration logic
 -----------------
 

@@ -245,6 +245,200 @@ The figures below come from ``make sweep`` at commit e04e875 (model only, with e
 
 Every corner's cutoff range holds 10 kHz with room at both ends, the narrowest being tt_hot_largecap, whose code 63 reaches 11.9 kHz, and ff_cold and tt_cold_smallcap, whose code 0 reaches 6.2 kHz to 6.3 kHz. The first sweep, at commit 9899991, failed at ss_cold (see Design failures).
 
+Background re-tune
+------------------
+
+With retune set to 01, 10 or 11, cal_sar runs a re-tune pair 64, 2048 or 32768 clock periods after the end of the start-up search or of the last pair. A pair is 8 periods of auto-zero and two 11-period trials at the held code. The first trial scales the replica's step by 1 - d1 (step_low) and the second by 1 + d2 (step_high). The code falls by one when both trials decide "too fast", rises by one when both decide "too slow", and saturates at 0 and 63. The model connects these ports to its replica as they are, ties clk_lost low, and leaves hold (vthr held for the pair) unconnected, since vthr is ideal in the model.
+
+The two scalings follow the dead band d and the mean truncation of the search s = 1.5%, with d1 = d - s/2 and d2 = d + s/2. The model takes them from its parameters replica_d1 and replica_d2. The re-tune bench sets d = 1.5%, so d1 = 0.75% and d2 = 2.25%. The band then spans (1 + d2) / (1 - d1) - 1 = 3.02% of G, against a largest step of one code of 2.86% (code 0 at 0 C in the bench's own tables), so no code can step across it.
+
+Temperature and supply
+~~~~~~~~~~~~~~~~~~~~~~
+
+The model takes temperature (C) and supply (V) as inputs, and every G, gout and vos of the core and the replica follows them while it runs. The parameter file can hold the OTA table and the DAC table at four more conditions, under the prefixes cold\_, hot\_, low\_ and high\_, each with its own temperature and supply. The model works out every figure of every output at every code at each condition, and between the conditions it uses
+
+::
+
+    X(T, V) = X(Tn, Vn) (QT(T) / X(Tn, Vn)) (QV(V) / X(Tn, Vn))
+
+where QT is the quadratic through the figure at the three temperatures (at the nominal supply Vn) and QV the quadratic through the three supplies (at the nominal temperature Tn). vos, and any figure that is zero at the nominal condition, adds the two changes instead. A temperature or supply outside the tables stops the run. Without the four conditions the model holds the nominal figures, and any other temperature or supply stops it.
+
+The re-tune bench simulates benches/model/ota.sp and benches/model/bias.sp at 0 C, 27 C and 70 C (1.2 V) and at 1.08 V, 1.2 V and 1.32 V (27 C), at the corner's process, through the sign-off's header with its temperature and vdd moved. iref stays at 100 nA. The node capacitors, the buffer and the replica's Ci and step gain come from the model bench's runs at 27 C and 1.2 V and do not move.
+
+The bench checks the interpolation at six conditions that it also simulates but does not give the model. It compares the model's G at every output and code with the G of that condition's own tables, and the cutoff from both sets of G at code 31.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Largest G error
+     - Cutoff error, code 31
+   * - 13.5 C, 1.2 V
+     - 0.019%
+     - 0.008%
+   * - 48.5 C, 1.2 V
+     - 0.078%
+     - 0.018%
+   * - 27 C, 1.14 V
+     - 0.009%
+     - 0.002%
+   * - 27 C, 1.26 V
+     - 0.007%
+     - 0.001%
+   * - 0 C, 1.08 V
+     - 0.129%
+     - 0.098%
+   * - 70 C, 1.32 V
+     - 0.283%
+     - 0.221%
+
+The quadratics hold within 0.08% of G on the two axes, which are all that the walks use. The product of the two is within 0.3% at the far corners of the range, where temperature and supply change together, which no walk does.
+
+The model's own drift at the code calibrated at 27 C (code 31), from the same tables, agrees with the transistors' drift testbench (see Cutoff drift after calibration), which holds the code on the whole circuit with the core extracted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition, code 31 held
+     - Model
+     - Transistors
+   * - 0 C, 1.2 V
+     - +8.67%
+     - +8.5%
+   * - 70 C, 1.2 V
+     - -10.92%
+     - -10.7%
+   * - 27 C, 1.08 V
+     - +2.86%
+     - +2.9%
+   * - 27 C, 1.32 V
+     - -2.61%
+     - -2.6%
+
+Re-tune testbench
+~~~~~~~~~~~~~~~~~
+
+The re-tune testbench is the command bench ``model_retune`` in signoff/rutlaf.toml (scripts/retune_bench.py, with the modes walk, cycles, conductances and cutoff of model/rutlaf_model_tb.sv). It makes the model bench's parameters at 27 C and 1.2 V, simulates the ten other conditions above, writes retune_parameters.txt in its run folder and runs the model in Icarus, two runs at a time.
+
+The loop needs only the replica's ramp, so the walks run cal_sar, the replica and the comparator and never advance the core. The cutoff is worked out from the core's G and gout at each sample instead. The node equations of Equations give dv/dt = A v + b vin, and the bench solves (j 2 pi f I - A) v = b for the gain at node 5. It scans up from a quarter of the first guess in steps of 5% to the first frequency 3 dB below the gain at DC, then bisects that step 60 times on a log scale. At five held codes, temperatures and supplies (code 31 at 27 C and 1.2 V, 1.08 V and 1.32 V, code 20 at 0 C and code 45 at 70 C) this cutoff agrees with the model's own response, run in the cutoff mode, within 0.007%.
+
+.. list-table:: Scenarios
+   :header-rows: 1
+
+   * - Scenario
+     - Start-up
+     - Conditions after done
+     - retune
+     - Counted
+   * - ramp_slow
+     - 0 C, 1.2 V
+     - 0 C to 70 C and back at 1 K/s, then four intervals at 0 C
+     - 11
+     - From the end of the first pair
+   * - ramp_fast
+     - 0 C, 1.2 V
+     - 0 C to 70 C and back at 10 K/s, then four intervals at 0 C
+     - 10
+     - From the end of the first pair
+   * - supply
+     - 27 C, 1.2 V
+     - Steps to 1.08 V, 1.2 V, 1.32 V and 1.2 V, 12 intervals apart, the first 4.5 intervals after done
+     - 10
+     - From the end of the fourth pair after each step to the next step
+
+The temperature moves in steps of 0.01 K. The cutoff is sampled at the start of every pair, at the end of every pair with the old code and again with the new one, at the turns and ends of a ramp, every 0.5 K along a ramp, at each supply step with the old supply and the new, and eight times between steps. Between two samples the temperature moves one way and the code holds, so the largest error lies at a sample. Each scenario runs again with retune 00 and the clock stopped after done, and its walk is counted over the same times. The walk of a scenario is the largest \|f3db / 10 kHz - 1\| over its counted samples, and walk_pct is the largest of the three.
+
+For the limit cycles each code in turn is made the answer of the search by the replica's Ci, at seven places across the code's interval of Ci (shares 0.02, 0.1, 0.3, 0.5, 0.7, 0.9 and 0.98 on a log scale, the interval of code 63 taken as wide as that of code 62). The testbench works out each code's Ci of balance from the replica's own equations (the top plate starting the trial at 2 vthr, 8 periods of step and half a period to the strobe), and the bench fails if a search does not end at its code. Each search is followed by 16 pairs at retune 01, at a fixed temperature and supply. A code counts once if any of the last 8 pairs of any of its runs moved the code. The search runs at 0 C, 27 C and 70 C (1.2 V), 1344 runs in all.
+
+Run the bench from the project root with::
+
+    signoff sim signoff/rutlaf.toml model_retune --corner tt --samples 0 -j 1 --out build/sim/retune_tt
+
+It took 2 min 53 s (commit 687c9dc) and 3 min 51 s (commit f3eac0a, on a busier machine) on two cores. About half of that is the 24 ngspice runs, and the rest the model, of which the limit-cycle search takes 60 s to 80 s on each core and the slow ramp 15 s to 28 s. The bench is given 15 minutes.
+
+Re-tune results
+~~~~~~~~~~~~~~~
+
+The figures below are the model's, with its parameters from transistor runs (the core extracted, every other block from its schematic), from ``signoff sim signoff/rutlaf.toml model_retune --corner tt --samples 0 -j 1 --out build/sim/retune_5`` at commit f3eac0a. The same command at commit 687c9dc, before the logic's latest cal_sar was merged, printed the same figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Scenario
+     - Code at start-up
+     - Cutoff at start-up
+     - Codes reached
+     - Pairs
+     - Walk, re-tune on
+     - Walk, re-tune off
+   * - ramp_slow
+     - 26
+     - 9921 Hz
+     - 26 to 39
+     - 143
+     - 3.15%
+     - 18.64%
+   * - ramp_fast
+     - 26
+     - 9921 Hz
+     - 26 to 39
+     - 224
+     - 2.99%
+     - 18.64%
+   * - supply
+     - 31
+     - 9875 Hz
+     - 30 to 32
+     - 52
+     - 2.74%
+     - 3.83%
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Limit
+     - Result
+   * - retune_walk
+     - walk_pct
+     - 5% at most
+     - 3.15%, met
+   * - retune_walk_stretch
+     - walk_pct
+     - 2.5% at most, stretch
+     - 3.15%, missed
+   * - retune_limit_cycles
+     - limit_cycles
+     - 0 codes
+     - 0, met (also 0 at each of 0 C, 27 C and 70 C)
+
+With the re-tune off the walk is the drift itself. The ramps start from a calibration at 0 C (9921 Hz) and fall to 8136 Hz at 70 C, and the supply steps move the cutoff from 9875 Hz to 10158 Hz at 1.08 V and to 9617 Hz at 1.32 V. With the re-tune on the cutoff stays between 9685 Hz and 10038 Hz on the slow ramp. Its error is lopsided because the band is centred on the search's mean result, which lies half a step below the decision point, and the decision point itself lies between the cutoffs of codes 31 and 32 (9875 Hz and 10024 Hz). The lowest samples are those just before a pair that raises the code, where the code sits at the bottom of the band (G at 1 / (1 + d2) of the decision point) and the ramp has drifted for one more interval.
+
+The stretch row is missed, and the dead band cannot meet it alone. Each attempt below is the same command at the commit named, with d set in scripts/retune_bench.py.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Commit of the run
+     - d (d1, d2)
+     - walk_pct
+     - limit_cycles
+   * - 687c9dc
+     - 1.5% (0.75%, 2.25%)
+     - 3.15%
+     - 0
+   * - bd04cbb
+     - 1.45% (0.70%, 2.20%)
+     - 3.09%
+     - 0
+   * - 305ebf1
+     - 1.0% (0.25%, 1.75%)
+     - 2.66%
+     - 5 (codes 0 to 4 at every temperature)
+
+A band narrower than the step of one code cycles at the low codes, and even d = 1.0% leaves the walk over 2.5%. The walk's low side is set by d2 and by the decision point's cutoff below 10 kHz, so meeting the stretch row would take the decision point moved up by about half a step (the replica's Ca), or a d chosen by the code's upper bits, which is a change of the logic and the replica. d stays at 1.5%.
+
 Planted fault
 -------------
 
@@ -261,3 +455,8 @@ Not run
 - The series rppd of each node and the OTA's internal poles are not in the model (see Results).
 - The sweep was run at the six corners of the sign-off, not at the crossings ss_hot and the bcs and wcs variants of doc/crossings.rst.
 - Verilator was not used. Icarus runs one corner's sweep in about three minutes.
+- The re-tune bench runs at tt only, with no mismatch. Its node capacitors, buffer and replica capacitors stay at 27 C and 1.2 V, and iref stays at 100 nA at every temperature.
+- No walk changes temperature and supply together. Where they do, the interpolation is within 0.3% of G (see Temperature and supply).
+- The re-tune's own disturbances (vthr's hold, the tail line's kick, the a-scaling sections and the clock-loss detector) are not in the model, which ties clk_lost low and holds vthr and vcm ideal.
+- The limit-cycle search runs at 1.2 V only, at three temperatures.
+- The 2.5 kHz range is not in the model.
