@@ -97,6 +97,12 @@ def simulated_conductances(tables):
     return found
 
 
+def core_at(conductances, code):
+    """The core's G and gout at one code, from {(output, code): (G, gout)}."""
+    return ([conductances[(n, code)][0] for n in range(CORE_OUTPUTS)],
+            [conductances[(n, code)][1] for n in range(CORE_OUTPUTS)])
+
+
 # Cutoff from the conductances
 
 def state_matrices(g, gout, capacitance):
@@ -383,8 +389,7 @@ def evaluate(folder, parameters, tables):
             raise BenchError(f"the model printed {len(model)} of {len(simulated)} conductances at {name}")
         error_g = max(abs(model[key][0] / simulated[key][0] - 1) for key in simulated) * 100
         code = 31
-        pick = lambda table, column: [table[(n, code)][column] for n in range(CORE_OUTPUTS)]  # noqa: E731
-        error_cutoff = abs(cutoffs(pick(model, 0), pick(model, 1)) / cutoffs(pick(simulated, 0), pick(simulated, 1)) - 1) * 100
+        error_cutoff = abs(cutoffs(*core_at(model, code)) / cutoffs(*core_at(simulated, code)) - 1) * 100
         progress(f"interpolation at {temperature:g} C and {supply:g} V: G within {error_g:.3f}%, cutoff at code {code} within {error_cutoff:.3f}%")
         group = worst["axes" if temperature == NOMINAL[0] or supply == NOMINAL[1] else "crossings"]
         group[:] = max(group[0], error_g), max(group[1], error_cutoff)
@@ -433,9 +438,7 @@ def evaluate(folder, parameters, tables):
     held = figures["code_supply"]
     at_held = {}
     for name, table in [("nominal", tables["nominal"])] + [(name, tables[name]) for name in CONDITIONS]:
-        conductances = simulated_conductances(table)
-        at_held[name] = cutoffs([conductances[(n, held)][0] for n in range(CORE_OUTPUTS)],
-                                [conductances[(n, held)][1] for n in range(CORE_OUTPUTS)])
+        at_held[name] = cutoffs(*core_at(simulated_conductances(table), held))
     for name in CONDITIONS:
         figures[f"drift_{name}_pct"] = (at_held[name] / at_held["nominal"] - 1) * 100
 
