@@ -15,6 +15,9 @@ import threading
 import time
 import tomllib
 
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import configuration  # noqa: E402
+
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 TOP = "rutlaf"
 KIT_DEVICES = {"sg13_lv_nmos", "sg13_lv_pmos", "cap_cmim", "rppd", "rhigh"}
@@ -227,12 +230,11 @@ def toml_value(value):
 
 def write_config(folder, schematic, deck):
     """A configuration of one sampled row, the cutoff after calibration, on the given netlists."""
-    product = tomllib.loads((ROOT / "signoff" / "rutlaf.toml").read_text())
-    limits = tomllib.loads((ROOT / product["include"]).read_text())
-    corner = next(corner for corner in limits["corner"] if corner["name"] == "tt")
+    product = configuration.load("signoff/rutlaf.toml")
+    corner = next(corner for corner in product["corner"] if corner["name"] == "tt")
     bench = next(bench for bench in product["bench"] if bench["name"] == "cal")
-    lines = [f"kind = {toml_value(limits['kind'])}", f"kit = {toml_value(limits['kit'])}", "",
-             "[models]", f"no_liberty = {toml_value(limits['models']['no_liberty'])}", "", "[[corner]]"]
+    lines = [f"kind = {toml_value(product['kind'])}", f"kit = {toml_value(product['kit'])}", "",
+             "[models]", f"no_liberty = {toml_value(product['models']['no_liberty'])}", "", "[[corner]]"]
     lines += [f"{key} = {toml_value(value)}" for key, value in corner.items()]
     lines += ["", "[spice]"] + [f"{key} = {toml_value(value)}" for key, value in product.get("spice", {}).items()]
     library = dict(product["library"], schematic=schematic)
