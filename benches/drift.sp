@@ -3,27 +3,24 @@ Rutlaf cutoff drift at a held code
 .include ../circuits/cal_sar.spice
 
 .param hold=0 held_code=32
-.param period={1/32768} ten=20u
+.param period={1/32768} ten=20u tramp=5u clocks=90
 
 * Supply and references
-vsupply vdd 0 {vdd}
-iiref 0 iref dc 100n
-vstep_source step_source 0 50m
-rstep step_source vstep 1k
-vthr_source thr_source 0 400m
-rthr thr_source vthr 10k
+.include supply.spice
 
 * Quiet input through the source resistance
-vsignal signal 0 dc 0.6 ac 1
+vsignal_dc signal_dc 0 dc 0.6 pwl(0 {hold*0.6} {tramp} 0.6)
+vsignal signal signal_dc dc 0 ac 1
 rsource signal vin 10k
 
 * ADC sampling capacitor in track
 cadc vout 0 2p
 
 * Enable and a clock that the host stops once done is seen
+* The host gives at most 90 clock periods, so that no clock edge breaks up the time steps after done
 ven_source en_source 0 pwl(0 0 {ten} 0 {ten+10n} {vdd})
 ren en_source en 1k
-vclk_free clk_free 0 pulse(0 {vdd} {period/2} 10n 10n {period/2-10n} {period})
+vclk_free clk_free 0 pulse(0 {vdd} {period/2} 10n 10n {period/2-10n} {period} {clocks})
 bclk clk_source 0 v = v(clk_free) * (v(done) < {0.5*vdd} ? 1 : 0)
 rclk clk_source clk 1k
 cclk clk 0 5f
@@ -41,9 +38,11 @@ xlogic clk en cmp retune1 retune0 clk_lost run rep_on az intg strobe step_low st
 
 .control
 * Calibrate at the corner of the header
-tran 100n 2.5m 0 2u
+* Keep ngspice's usual trtol of 7, which it cuts to 1 for the logic's code models
+set xtrtol=7
+tran 100n 2.6m 0 2u
 let last = length(time) - 1
-let half = v(vdd)[0] / 2
+let half = v(vdd)[last] / 2
 if v(done)[last] lt half
   echo "drift: calibration did not finish"
   quit 1
