@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design started (findings R1 to R9), a second reading of the plan and the specification found five more cases (C1 to C5), and the second review of the first circuit and the plan's second revision found twelve (D1 to D6 and P1 to P6). Each row below gives the failing case as it was found, its severity, what the design does about it, and the testbench or run that covers it. A run that has not been made yet is marked so. Figures are from the schematic unless a row says that the core was extracted.
+The plan was reviewed before design started (findings R1 to R9), a second reading of the plan and the specification found five more cases (C1 to C5), and the second review of the first circuit and the plan's second revision found twelve (D1 to D6 and P1 to P6). The third review, of the plan's third revision, found ten (T1 to T10). Each row below gives the failing case as it was found, its severity, what the design does about it, and the testbench or run that covers it. A run that has not been made yet is marked so. Figures are from the schematic unless a row says that the core was extracted.
 
 Findings R1 to R9
 -----------------
@@ -171,3 +171,68 @@ Second review
      - minor
      - The step is not attenuated with K.
      - ``benches/blocks/run replica_ramp CORNER`` at tt, ss_cold and ff_hot.
+
+Third review
+------------
+
+The third review read the plan's third revision (Background re-tune, the 2.5 kHz range and every analog block drawn) against the measured figures of the circuit that meets the specification. Its cases are T1 to T10. The re-tune is built so far in the logic (rtl/cal_sar.sv, doc/logic.rst) and in the real-number model (doc/model.rst). On transistors the top level ties retune to 00 and clk_lost low, so no pair has run on the circuit, and the rows that need one are due with the re-tune on transistors.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - In the 2.5 kHz range the replica's OTAs settle so slowly that they are still about 20 mV away from their auto-zero level after 8 periods, against a 33 mV step, so the search ends near code 23 and every pair lowers the code again.
+     - serious
+     - The replica's nodes idle near their auto-zero level in that range, and each auto-zero lasts about 10 periods.
+     - Due with the 2.5 kHz range: the 2.5 kHz deck at tt, ss_cold and ff_hot (f3db_2k5, cal_cycles_2k5). Nothing of the range is built yet.
+   * - T2
+     - A re-tune testbench that walks temperature on transistors would run for about 42 minutes, and each 2.5 kHz deck about 14, on a CI that already took 40 to 53 minutes.
+     - serious
+     - The restart rows have their own configuration (signoff/restart.toml), which CI starts first on one core beside the filter's rows; the long walks run on the model (model_retune). The trials of the calibration's transient tolerance are in the README's section on CI time.
+     - CI_TIME_PLACEHOLDER
+   * - T3
+     - A dead band centred on the decision point is lopsided about where a truncating search leaves the code, so pairs right after a search would move it with no drift.
+     - moderate
+     - The first trial's step is scaled by 1 - d1 and the second's by 1 + d2, with d1 = 0.75% and d2 = 2.25% (rtl/cal_sar.sv drives step_low and step_high; the model scales its replica's step).
+     - Built on the model: retune_limit_cycles, 0 codes of 64 (each made the answer at seven places across its interval, at 0 C, 27 C and 70 C). The logic_bench cases check the step outputs of every pair. retune_settled on the transistor testbench is due with the re-tune on transistors.
+   * - T4
+     - Replica groups switching on and off move the bank's shared tail line, and so every core G together, which no row watching vout sees.
+     - moderate
+     - A row judges one core OTA's tail current during a pair (retune_tail_kick), and the replica groups' current is steered to vss while off.
+     - Due with the re-tune on transistors. The steering is not built.
+   * - T5
+     - vcm_ref holding vthr through an NMOS switch leaks about 0.2 nA at ff_hot, so vcm follows a trial's sag.
+     - moderate
+     - A PMOS switch or a T-switch leaking 0.5 pA or less at ff_hot onto 1 pF or more.
+     - Due with the re-tune on transistors (hold_droop). The logic's hold output exists; vcm_ref has no hold switch yet.
+   * - T6
+     - An interval counted from the start of the last pair would start the next pair before a long pair ends.
+     - moderate
+     - The interval counts from the end of the last pair (or of the search).
+     - Built in the logic: logic_bench's cases at each rate check the interval from the end of the last pair, and the cases that change the rate inside an interval and inside a pair. The 2.5 kHz range is due, so only the 10 kHz range's rates are run.
+   * - T7
+     - A clock that stops inside a pair leaves vthr held and the replica powered, with done high.
+     - moderate
+     - clk_lost from a clock-loss detector abandons the pair with the code unchanged, and in the start-up search clears it until the clock returns.
+     - Built in the logic: logic_bench's cases with clk_lost inside a pair, and with a clock stop and clk_lost inside an integration window of the search, with a model of the detector in the testbench. The detector itself is due with the re-tune on transistors, and the restart run on transistors still ties clk_lost low.
+   * - T8
+     - A change of range while the clock is stopped leaves done high and the old code at the new range's currents.
+     - moderate
+     - A change of range clears done at once, and the analog blocks follow a register holding the range of the last search.
+     - Due with the 2.5 kHz range. The logic has no range input yet.
+   * - T9
+     - An a-scaling section parked at vss puts about 6 mV on vcm during auto-zero.
+     - minor
+     - Unused sections stay parked at their own plate's voltage.
+     - Due with the re-tune on transistors (retune_glitch_hold). The sections are not built.
+   * - T10
+     - retune 01 keeps the replica on for 30 of every 64 periods, about 3.9 uW against the 3.6 uW row.
+     - minor
+     - retune_power is judged at retune 10, and the datasheet states the figure at 01.
+     - Due with the re-tune on transistors (retune_power).

@@ -15,6 +15,8 @@ which extracts the core (``signoff extract signoff/core.toml core``) and runs ``
 Results
 -------
 
+The figures below were printed by ``make drift`` at commit 7a30ecb, whose testbench starts as the other whole-circuit testbenches do (the shared supply file, a rising input, 90 host clock periods and ngspice's usual trtol). They come from the whole circuit with the core extracted. The run at the earlier start, with its own supply sources, printed 9923.8, 10769.5, 8858.7, 10211.9 and 9662.1 Hz, within 0.1 Hz of these.
+
 Calibrated code 31 (drift_code).
 
 ============================  ==========  ==========================
@@ -23,8 +25,8 @@ Condition, code 31 held       f3db (Hz)   Change from 27 C, 1.2 V
 27 C, 1.2 V (nominal)         9923.8      0
 0 C, 1.2 V (cold)             10769.5     +8.5%
 70 C, 1.2 V (hot)             8858.7      -10.7%
-27 C, 1.08 V (low supply)     10211.9     +2.9%
-27 C, 1.32 V (high supply)    9662.1      -2.6%
+27 C, 1.08 V (low supply)     10212.0     +2.9%
+27 C, 1.32 V (high supply)    9662.2      -2.6%
 ============================  ==========  ==========================
 
 The cutoff falls with temperature by 0.31% per kelvin below 27 C and 0.25% per kelvin above it, about 0.27% per kelvin over 0 C to 70 C. In weak inversion G is the tail current over n Ut, and Ut grows with absolute temperature while the held current does not. It falls with supply by about 2.3% per 100 mV, because the uncascoded PMOS load mirrors see vdd less 0.6 V across them.
@@ -33,6 +35,8 @@ Recalibration rule
 ------------------
 
 Calibrate again (en low, then high, with clk running until done) whenever the temperature has moved by more than 10 K, or the supply by more than 100 mV, since the last calibration. Either change moves the cutoff by about 3% at most, which with the calibration's own spread keeps it within the specification's 9.5 kHz to 10.5 kHz. A change of 15 K to 18 K alone takes the nominal part outside it.
+
+The background re-tune (retune set to 01, 10 or 11) is meant to replace this rule. It is built in the logic and in the real-number model, where it held the cutoff within 3.15% of 10 kHz over a ramp of 0 C to 70 C and back against 18.64% with the code held (doc/model.rst, Re-tune results). It is not yet on transistors: the top level ties retune to 00, so the rule above stands for the circuit as built.
 
 Not run
 -------
