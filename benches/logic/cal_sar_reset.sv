@@ -74,6 +74,14 @@ module cal_sar_reset;
       $fatal(1, "logic_reset: %s", what);
   endtask
 
+  // Give the logic a number of whole clock periods, high half first
+  task automatic clock(input int periods);
+    repeat (periods) begin
+      #(HALF_PERIOD) clk = 1'b1;
+      #(HALF_PERIOD) clk = 1'b0;
+    end
+  endtask
+
   initial begin
     unknown = '0;
     wrong = 0;
@@ -106,10 +114,7 @@ module cal_sar_reset;
     clk_lost = 1'b0;
     #(1us);
     en = 1'b1;
-    repeat (30) begin
-      #(HALF_PERIOD) clk = 1'b1;
-      #(HALF_PERIOD) clk = 1'b0;
-    end
+    clock(30);
     if (run !== 1'b1 || code === 6'b100000)
       report_setup("the search did not start");
     #(10us);
@@ -119,10 +124,7 @@ module cal_sar_reset;
 
     // Run a whole search to done, stop the clock, and clear again
     en = 1'b1;
-    repeat (90) begin
-      #(HALF_PERIOD) clk = 1'b1;
-      #(HALF_PERIOD) clk = 1'b0;
-    end
+    clock(90);
     if (done !== 1'b1 || code !== 6'b000000)
       report_setup("the search did not end at code 0");
     #(10us);
@@ -136,10 +138,7 @@ module cal_sar_reset;
     retune = 2'b01;
     #(10us);
     en = 1'b1;
-    repeat (150) begin
-      #(HALF_PERIOD) clk = 1'b1;
-      #(HALF_PERIOD) clk = 1'b0;
-    end
+    clock(150);
     if (done !== 1'b1 || hold !== 1'b1 || step_low !== 1'b1 || rep_on !== 1'b1)
       report_setup("no re-tune pair 150 periods after en");
     #(10us);
@@ -150,10 +149,7 @@ module cal_sar_reset;
     // Enter a pair again, raise clk_lost as the stopped clock does, and clear with the flag set
     #(10us);
     en = 1'b1;
-    repeat (150) begin
-      #(HALF_PERIOD) clk = 1'b1;
-      #(HALF_PERIOD) clk = 1'b0;
-    end
+    clock(150);
     if (hold !== 1'b1)
       report_setup("no re-tune pair 150 periods after the second en");
     #(10us);
