@@ -89,13 +89,15 @@ logic:
 flow:
 	$(PYTHON) flow/run_flow.py $(BUILD)/flow
 
-# Run the filter's whole sign-off, with the restart run on one core beside the rows
+# Run the filter's whole sign-off: the restart run on one core and the sampler's three runs beside
+# the filter's rows, as CI does (CI also runs the core's configuration before the sampler's)
 signoff: rtl
-	signoff run signoff/restart.toml -j 1 > $(BUILD)/signoff_restart.log 2>&1 & \
+	signoff run signoff/restart.toml -j 1 > $(BUILD)/signoff_restart.log 2>&1 & restart=$$!; \
+	signoff run signoff/sampler.toml -j 3 > $(BUILD)/signoff_sampler.log 2>&1 & sampler=$$!; \
 	signoff run signoff/rutlaf.toml -j 7; rows=$$?; \
-	wait $$!; restart=$$?; \
-	tail -n 1 $(BUILD)/signoff_restart.log; \
-	[ $$rows -eq 0 ] && [ $$restart -eq 0 ]
+	wait $$restart; restart=$$?; wait $$sampler; sampler=$$?; \
+	tail -n 1 $(BUILD)/signoff_restart.log $(BUILD)/signoff_sampler.log; \
+	[ $$rows -eq 0 ] && [ $$restart -eq 0 ] && [ $$sampler -eq 0 ]
 
 clean:
 	rm -rf $(BUILD)

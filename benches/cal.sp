@@ -25,12 +25,12 @@ bclk clk_source 0 v = v(clk_free) * (v(done) < {0.5*vdd} ? 1 : 0)
 rclk clk_source clk 1k
 cclk clk 0 5f
 
-xdut vin vout iref vstep vthr run rep_on az intg strobe step_low step_high hold code5 code4 code3 code2 code1 code0
+xdut vin vout iref vstep vthr run rep_on az intg strobe step_low step_high thr_hold code5 code4 code3 code2 code1 code0
 + cmp retune1 retune0 clk_lost vdd 0 rutlaf
 
 * Logic in the loop, or the code held for the small-signal runs
 .if (hold == 0)
-xlogic clk en cmp retune1 retune0 clk_lost run rep_on az intg strobe step_low step_high hold done
+xlogic clk en cmp retune1 retune0 clk_lost run rep_on az intg strobe step_low step_high thr_hold done
 + code5 code4 code3 code2 code1 code0 vdd 0 cal_sar
 .else
 .include held_code.spice

@@ -7,7 +7,7 @@ vintg intg 0 0
 vstrobe strobe 0 0
 vstep_low step_low 0 0
 vstep_high step_high 0 0
-vhold hold 0 0
+vthr_hold thr_hold 0 0
 vdone done 0 {vdd}
 vcode5 code5 0 {vdd*(floor(held_code/32)-2*floor(held_code/64))}
 vcode4 code4 0 {vdd*(floor(held_code/16)-2*floor(held_code/32))}

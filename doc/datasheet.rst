@@ -59,6 +59,9 @@ Ports
    * - code[5:0]
      - output
      - The tuning code that calibration chose, held while en stays high.
+   * - retune[1:0]
+     - input, tied to 00 in this version
+     - Background re-tune: 00 off, and 01, 10 and 11 for a re-tune pair 64, 2048 and 32768 clock periods after the end of the last one (see `Background re-tune`_). The logic reads it, but the step scale and vthr's hold that a pair needs are not on transistors yet, so the top level ties it to 00 with a tie cell and the pin cannot be driven.
    * - vdd, vss
      - supply
      - 1.2 V (1.08 V to 1.32 V) and ground. The IP is specified from 0 C to 70 C.
@@ -79,6 +82,42 @@ Recalibration
 ~~~~~~~~~~~~~
 
 Calibration removes the spread of process, supply and temperature present at start-up, and the code is then held. The cutoff moves when the temperature or the supply moves afterwards. In weak inversion each G is its held tail current over n UT, and UT grows with temperature, while the uncascoded PMOS load mirrors make G follow the supply. Calibrate again (en low, then high, with clk running until done) whenever the temperature has moved by more than 10 K or the supply by more than 100 mV since the last calibration. The drift with the code held, measured with the core extracted, is recorded in doc/drift.rst together with the reason for those two bounds.
+
+Background re-tune
+~~~~~~~~~~~~~~~~~~
+
+This mode is built in the calibration logic and in the real-number model only. On transistors the top level ties retune to 00 and the clock-loss detector's input low, so the IP as delivered holds its code after done, and the recalibration rule above applies.
+
+With retune set to 01, 10 or 11 and clk running after done, cal_sar runs a re-tune pair 64, 2048 or 32768 periods (about 2 ms, 62.5 ms or 1 s) after the end of the search or of the last pair. A pair powers the replica, auto-zeroes it for 8 periods and runs two trials of 11 periods at the held code: the first with the replica's step scaled by 1 - 0.75% (step_low) and the second by 1 + 2.25% (step_high), while vthr is held (hold). If the first trial decides "too fast" the code falls by one, and if the second decides "too slow" it rises by one. A pair lasts 30 periods, the code changes only at its end and saturates at 0 and 63, and done stays high throughout. A new rate is taken after two equal samples of retune, and the interval is counted from the end of the last pair against the rate in force, so a change of rate applies at once. retune 00 inside a pair ends it with the code unchanged, and en low clears everything at once. A clock-loss flag ends a pair with the code unchanged and the replica powered down, and during the start-up search it clears the search, which starts again when the clock returns. The clock must keep running while retune is not 00. Each step of the code moves every G by about 1.5% at once.
+
+The model holds the cutoff as follows, with the re-tune on and with retune 00 (the code held from start-up). Each scenario starts with a calibration, and the error is the largest \|f3db / 10 kHz - 1\| over the counted part of the run (doc/model.rst, Re-tune testbench).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 16 16 16
+
+   * - Scenario
+     - retune
+     - Re-tune on
+     - retune 00
+     - Source, run
+   * - 0 C to 70 C and back at 1 K/s, from the end of the first pair
+     - 11
+     - RAMP_SLOW_ON
+     - RAMP_SLOW_OFF
+     - model, rutlaf
+   * - 0 C to 70 C and back at 10 K/s, from the end of the first pair
+     - 10
+     - RAMP_FAST_ON
+     - RAMP_FAST_OFF
+     - model, rutlaf
+   * - Supply steps to 1.08 V and 1.32 V at 27 C, from the fourth pair after each step
+     - 10
+     - SUPPLY_ON
+     - SUPPLY_OFF
+     - model, rutlaf
+
+retune 01 was run on the model only in the limit-cycle search, at fixed temperature and supply, where no code of the 64 moved in the last 8 of 16 pairs. The walk misses the project's own 2.5% stretch row (signoff/pending). The model leaves out the disturbances of a pair on transistors (vthr's hold, the tail line, the step scale's switches), and its power with the re-tune on is not measured.
 
 Driving the ADC
 ~~~~~~~~~~~~~~~

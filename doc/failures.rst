@@ -179,6 +179,15 @@ Timestep too small and time reversal at iref
 Restart testbench past its time-out
    The restart testbench (11.4 ms of the whole circuit with the eight-cell replica) had not finished after the 20 minutes that the sign-off gave it, beside seven other runs, and a run of it alone (``signoff sim signoff/rutlaf.toml restart --corner tt --samples 0``) took about 33 minutes. That lone run met all four rows (4 searches, 76 cycles, code step 0, 9923.1 Hz). The cause is the one of the previous entry. With xtrtol at 7 and the rising supply, the same command at commit 7a11625 took 30981 time points and finished its transient in 18.7 minutes beside four to seven other runs, and it met the four rows with the same figures (4 searches, 76 cycles, code step 0, 9923.09 Hz). The time points are spread evenly over the four searches, so the run cannot be much shorter while it holds them, and its time-out is now 30 minutes, the most the sign-off allows.
 
+Settings moved out of the file that scripts read
+   When the restart rows moved into signoff/restart.toml, the cells and simulator options that both configurations use moved into signoff/common/filter.toml, which each includes. The block runner (benches/blocks/run) read the simulator options from signoff/rutlaf.toml's own [spice] table, and the mismatch split took its corner from the one file named by include, so both would have stopped with a missing key. This was found by reading the two scripts before either ran. Both now read the configuration through scripts/configuration.py, which adds the included files as signoff does, and its tests load both configurations.
+
+The logic's hold pin on the sampler's hold node
+   The re-tune's new outputs were wired into every whole-circuit testbench under their own names, and vthr's hold took the net name hold. The sampler testbench already named its ADC capacitor's node hold, so the logic's output, and with the code held the testbench's 0 V source for it, sat on the sampled node. In the CI run at commit c6cc923 the sampler read no 1 kHz tone at any of its three corners and sampled_response had no figure. The pin's net is now thr_hold in every testbench. The cal testbench, the only one run after the change, has no node of that name, which is why it passed.
+
+New cells on the top level redrew every mismatch sample
+   The three tie cells and three buffers added to circuits/rutlaf.spice for the re-tune pins stand before the analog blocks in the netlist. Each of their transistors draws its own mismatch values from the sampler's sequence, so with the same seeds every analog device of every sample drew new values. This cause was read from the kit's mismatch libraries, which draw with agauss for each instance, and from the order of the netlist; no run with the cells moved was made to confirm it. The CI run at commit c6cc923 gave the same figures at every corner as the run at bb28e28, but a new set of 16 samples: cutoffs from 9548.7 Hz to 10353 Hz (7 outside 2%) against 9614 Hz to 10263 Hz (6 outside), and an output offset of 16.2 mV at most against 7.10 mV. The circuit did not change; the samples did. The new set is the one recorded, and the cells were not moved to bring the old set back.
+
 Real-number model
 -----------------
 

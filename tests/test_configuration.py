@@ -21,6 +21,11 @@ class Load(unittest.TestCase):
         self.assertEqual(configuration.load("signoff/restart.toml")["spice"],
                          configuration.load("signoff/rutlaf.toml")["spice"])
 
+    def test_sampler_corners_are_the_specifications(self):
+        locked = {corner["name"]: corner for corner in configuration.load("signoff/rutlaf.limits.toml")["corner"]}
+        for corner in configuration.load("signoff/sampler.toml")["corner"]:
+            self.assertEqual(corner, locked[corner["name"]])
+
     def test_lists_follow_one_another_and_a_clash_is_an_error(self):
         with tempfile.TemporaryDirectory() as folder:
             folder = pathlib.Path(folder)

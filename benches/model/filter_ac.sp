@@ -11,7 +11,7 @@ vsignal signal 0 dc 0.6 ac 1
 rsource signal vin 10k
 cadc vout 0 2p
 
-xdut vin vout iref vstep vthr run rep_on az intg strobe step_low step_high hold code5 code4 code3 code2 code1 code0
+xdut vin vout iref vstep vthr run rep_on az intg strobe step_low step_high thr_hold code5 code4 code3 code2 code1 code0
 + cmp retune1 retune0 clk_lost vdd 0 rutlaf
 
 * Logic pins as after calibration, with the code held

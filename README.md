@@ -72,12 +72,12 @@ Run the tests of the project's own measurement, layout-rule, split and plotting 
 | Path | Contents |
 |---|---|
 | circuits/ | One SPICE subcircuit a file: ota (and ota_bare, its drawn devices), core, bias, vcm_ref, buffer, replica and replica_cell, comparator, the analog top level rutlaf, and cal_sar, the co-simulation view of the logic |
-| rtl/ | cal_sar.sv, the calibration logic, and its d_cosim wrapper |
+| rtl/ | cal_sar.sv, the calibration logic with its background re-tune, and its d_cosim wrapper |
 | flow/ | run_flow.py, which runs the stock OpenROAD flow on cal_sar and reads its reports, with the flow's settings, constraints and two hooks |
 | layout/ | core.tcl, the Magic script that draws the core from the kit's generators |
 | benches/ | The whole-circuit testbenches (cal, thd, noise, vcm_loop, replica_loop, buffer_loop, sampler, restart, drift), supply.spice (the power-up supply and references that cal, thd, noise, sampler and restart share), block testbenches in benches/blocks with their runner, the model testbench's decks in benches/model, and the logic's testbench and reset test in benches/logic with their runner |
 | model/ | The real-number model (rutlaf_model.sv) and its testbench |
-| scripts/ | measure.py (the measurements that the testbenches print), the layout helpers (extblock.py, layout_rules.py, layout_png.py), crossings.py, mismatch_split.py, model_bench.py and model_sweep.py (the model testbench and sweep) and datasheet_plots.py (the datasheet's curves) |
-| tests/ | Tests of the measurements, the layout rule script, the mismatch split, the model testbench's readers, the flow's report reading and the plot script's inputs, their inputs in tests/cases (with the scripts that write them), and the planted faults in tests/faults |
-| signoff/ | The locked limits, the sign-off configurations (rutlaf.toml for the filter, core.toml for the drawn core) and the list of open items |
-| doc/ | The datasheet (datasheet.rst, with its curves in doc/datasheet), block records (doc/blocks), the core's layout, the crossings, the cutoff drift, the mismatch split, the model, the calibration logic, the design review table and the design failures |
+| scripts/ | measure.py (the measurements that the testbenches print), the layout helpers (extblock.py, layout_rules.py, layout_png.py), crossings.py, mismatch_split.py, model_bench.py and model_sweep.py (the model testbench and sweep), retune_bench.py (the re-tune testbench on the model), datasheet_plots.py (the datasheet's curves), configuration.py (reads a sign-off configuration with its included files) and bench_times.py (each bench's core-minutes from a finished sign-off) |
+| tests/ | Tests of the measurements, the layout rule script, the mismatch split, the model and re-tune testbenches' readers, the flow's report reading, the plot script's inputs, the configuration reader and the bench times, their inputs in tests/cases (with the scripts that write them), and the planted faults in tests/faults |
+| signoff/ | The locked limits, the sign-off configurations (rutlaf.toml for the filter, restart.toml for its restart rows, core.toml for the drawn core), common/filter.toml (the cells and simulator settings that rutlaf.toml and restart.toml share) and the list of open items |
+| doc/ | The datasheet (datasheet.rst, with its curves in doc/datasheet), block records (doc/blocks), the core's layout, the crossings, the cutoff drift, the mismatch split, the model, the calibration logic, the CI's time (ci.rst), the design review table and the design failures |
