@@ -90,7 +90,7 @@ This mode is built in the calibration logic and in the real-number model only. O
 
 With retune set to 01, 10 or 11 and clk running after done, cal_sar runs a re-tune pair 64, 2048 or 32768 periods (about 2 ms, 62.5 ms or 1 s) after the end of the search or of the last pair. A pair powers the replica, auto-zeroes it for 8 periods and runs two trials of 11 periods at the held code: the first with the replica's step scaled by 1 - 0.75% (step_low) and the second by 1 + 2.25% (step_high), while vthr is held (hold). If the first trial decides "too fast" the code falls by one, and if the second decides "too slow" it rises by one. A pair lasts 30 periods, the code changes only at its end and saturates at 0 and 63, and done stays high throughout. A new rate is taken after two equal samples of retune, and the interval is counted from the end of the last pair against the rate in force, so a change of rate applies at once. retune 00 inside a pair ends it with the code unchanged, and en low clears everything at once. A clock-loss flag ends a pair with the code unchanged and the replica powered down, and during the start-up search it clears the search, which starts again when the clock returns. The clock must keep running while retune is not 00. Each step of the code moves every G by about 1.5% at once.
 
-The model holds the cutoff as follows, with the re-tune on and with retune 00 (the code held from start-up). Each scenario starts with a calibration, and the error is the largest \|f3db / 10 kHz - 1\| over the counted part of the run (doc/model.rst, Re-tune testbench).
+The model holds the cutoff as follows, with the re-tune on and with retune 00 (the code held from start-up). Each scenario starts with a calibration, and the error is the largest \|f3db / 10 kHz - 1\| over the counted part of the run (doc/model.rst, Re-tune testbench). The figures are the model's, from the model_retune bench of the rutlaf run in the CI run at commit a6d551a (walk_ramp_slow_pct, walk_ramp_fast_pct, walk_supply_pct and their _off_pct figures in its log). The ramps start from a calibration at 0 C (code 26, 9921 Hz) and the supply steps from one at 27 C (code 31, 9875 Hz).
 
 .. list-table::
    :header-rows: 1
@@ -103,18 +103,18 @@ The model holds the cutoff as follows, with the re-tune on and with retune 00 (t
      - Source, run
    * - 0 C to 70 C and back at 1 K/s, from the end of the first pair
      - 11
-     - RAMP_SLOW_ON
-     - RAMP_SLOW_OFF
+     - 3.15%
+     - 18.64%
      - model, rutlaf
    * - 0 C to 70 C and back at 10 K/s, from the end of the first pair
      - 10
-     - RAMP_FAST_ON
-     - RAMP_FAST_OFF
+     - 2.99%
+     - 18.64%
      - model, rutlaf
    * - Supply steps to 1.08 V and 1.32 V at 27 C, from the fourth pair after each step
      - 10
-     - SUPPLY_ON
-     - SUPPLY_OFF
+     - 2.74%
+     - 3.83%
      - model, rutlaf
 
 retune 01 was run on the model only in the limit-cycle search, at fixed temperature and supply, where no code of the 64 moved in the last 8 of 16 pairs. The walk misses the project's own 2.5% stretch row (signoff/pending). The model leaves out the disturbances of a pair on transistors (vthr's hold, the tail line, the step scale's switches), and its power with the re-tune on is not measured.
@@ -143,14 +143,18 @@ With en low every block is off. The five filter nodes and vout are held at vdd t
 Results
 -------
 
-Every figure below was printed by one CI run, ``.ci/run`` on a clean clone of commit bb28e28. The run at cf805f5 printed the same figures. That commit's circuits, testbenches, model and logic are those that this datasheet describes. Two sign-off runs inside it made the figures:
+Every figure below was printed by one CI run, ``.ci/run`` on a clean clone of commit a6d551a, whose circuits, testbenches, model and logic are those that this datasheet describes. Four sign-off runs inside it made the figures:
 
 ==========  ==========================================  ===========================================
 Run         Command                                     Verdict
 ==========  ==========================================  ===========================================
 rutlaf      ``signoff run signoff/rutlaf.toml``         SIGNOFF PASS (every row, and three faults)
 core        ``signoff run signoff/core.toml``           SIGNOFF PASS (DRC, LVS, extraction and f3db)
+restart     ``signoff run signoff/restart.toml``        SIGNOFF PASS (the four restart rows)
+sampler     ``signoff run signoff/sampler.toml``        SIGNOFF PASS (sampled_response)
 ==========  ==========================================  ===========================================
+
+Read against the tables of the CI run at bb28e28, before the re-tune's pins, every figure at a corner is the same as it is rounded below but for the power at ff_hot (3.54 uW against 3.52 uW, where no row judges it), the cutoff at tt_cold_smallcap (10001 Hz against 10002 Hz), sampled_response at tt (+0.055 dB against +0.052 dB) and restart_f3db (9922.9 Hz against 9923.1 Hz). The mismatch samples are a new draw: the cells added at the top level for the re-tune's pins take their own random values before the analog blocks do, so every sample's devices drew new values at the same seeds (doc/failures.rst). The figures over 16 samples below are those of the new draw.
 
 The source of each figure is one of these:
 
@@ -186,7 +190,7 @@ Cutoff and calibration
      - 10003
      - 9866
      - 9877
-     - 10002
+     - 10001
      - 9953
      - extracted core, rutlaf
    * - f3db of the core's own sign-off (cal.f3db_hz, Hz)
@@ -200,7 +204,7 @@ Cutoff and calibration
      - extracted core, core
    * - f3db_mismatch, every one of 16 samples (Hz)
      - 9500 to 10500
-     - 9614 to 10263, sigma 202
+     - 9549 to 10353, sigma 218 (2.18% of the mean 9991)
      -
      -
      -
@@ -218,7 +222,7 @@ Cutoff and calibration
      - extracted core, rutlaf
    * - f3db_2pct_mismatch, stretch, 16 samples (Hz)
      - 9800 to 10200
-     - **missed**, 6 of 16 samples outside
+     - **missed**, 7 of 16 samples outside
      -
      -
      -
@@ -227,7 +231,7 @@ Cutoff and calibration
      - extracted core, rutlaf
    * - f3db_uncal, stretch, at code 32 before calibration (cal.f3db_uncal_hz, Hz)
      - reported
-     - 10071
+     - 10072
      - 10146
      - 10011
      - 12016
@@ -260,7 +264,7 @@ Cutoff and calibration
      -
      -
      -
-     - extracted core, rutlaf
+     - extracted core, restart
    * - restart_cycles, worst periods from the last en rise to done
      - 6 to 80
      - 76
@@ -269,7 +273,7 @@ Cutoff and calibration
      -
      -
      -
-     - extracted core, rutlaf
+     - extracted core, restart
    * - restart_code, largest code step from the first search (codes)
      - 1 at most
      - 0
@@ -278,7 +282,7 @@ Cutoff and calibration
      -
      -
      -
-     - extracted core, rutlaf
+     - extracted core, restart
    * - restart_f3db, -3 dB frequency after the last search (Hz)
      - 9500 to 10500
      - 9923
@@ -287,9 +291,9 @@ Cutoff and calibration
      -
      -
      -
-     - extracted core, rutlaf
+     - extracted core, restart
 
-The restart run raises en five times. The first search ends and the clock stops, en is low for 100 us, and the second search ends. The third is cut by a clock stop inside its first integration window and is followed by en low and high, and the fifth is cut by 15 us of en low inside its first trial. Over the 16 mismatch samples calibration chose codes 28 to 35 and took 76 periods in every sample. The 2% stretch row misses. The spread that calibration cannot see is led by the core's own OTAs (doc/mismatch.rst), and the nominal part calibrates one step below code 32.
+The restart run raises en five times. The first search ends and the clock stops, en is low for 100 us, and the second search ends. The third is cut by a clock stop inside its first integration window and is followed by en low and high, and the fifth is cut by 15 us of en low inside its first trial. Over the 16 mismatch samples calibration chose codes 28 to 36 and took 76 periods in every sample. The 2% stretch row misses, and f3db_mismatch's worst sample (9549 Hz) is 2.3 sigma from its lower limit. The spread that calibration cannot see is led by the core's own OTAs (doc/mismatch.rst), and the nominal part calibrates one step below code 32.
 
 Response
 ~~~~~~~~
@@ -345,15 +349,15 @@ Response
      - extracted core, rutlaf
    * - sampled_response, sampled gain at 8 kHz over 1 kHz less the fixed-load gain (sampler.droop_db, dB)
      - -0.1 to 0.1
-     - +0.052
+     - +0.055
      - +0.056
      - +0.064
      -
      -
      -
-     - extracted core, rutlaf
+     - extracted core, sampler
 
-The gain rows are judged at the corners only. Over the 16 mismatch samples the gain of a 1 kHz tone spreads from -6.99 dB to -5.51 dB, because it is set by ratios of different OTAs, which calibration does not touch (doc/mismatch.rst). The sampler's tone runs solve their operating point at a reltol of 1e-3, which adds about 0.04 dB to each sampled_response figure (doc/failures.rst).
+The gain rows are judged at the corners only. Over the 16 mismatch samples the gain of a 1 kHz tone spreads from -7.01 dB to -5.19 dB (sigma 0.46 dB), because it is set by ratios of different OTAs, which calibration does not touch (doc/mismatch.rst). One sample thus lies 0.01 dB outside the -7 dB to -5 dB that the gain_1k row asks at the corners, where alone it is judged. The sampler's tone runs solve their operating point at a reltol of 1e-3, which adds about 0.04 dB to each sampled_response figure (doc/failures.rst).
 
 Noise, power and offset
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -384,14 +388,14 @@ Noise, power and offset
      - 3.6 at most, at tt
      - 2.97
      - *2.64*
-     - *3.52*
+     - *3.54*
      - *3.06*
      - *2.73*
      - *3.34*
      - extracted core, rutlaf
    * - offset_mismatch, stretch, untrimmed output offset at 0.6 V, every one of 16 samples (cal.offset_mv, mV)
      - 10 at most
-     - 7.10 worst sample
+     - **missed**, 16.17 at sample 2; the other 15 samples 8.53 or less
      -
      -
      -
@@ -408,7 +412,7 @@ Noise, power and offset
      - *4.33*
      - extracted core, rutlaf
 
-The noise is that of the filter with the clock stopped, which is how it runs once calibrated. The power is measured from 100 us after done to the end of the run, with a 1 kHz tone at the input. It rises with the code and at the fast, hot corner, where no row judges it. The offset_mismatch row is met at tt. Note that the nominal part at ff_hot already has 8.14 mV of offset, and that no mismatch sample was run away from tt.
+The noise is that of the filter with the clock stopped, which is how it runs once calibrated. The power is measured from 100 us after done to the end of the run, with a 1 kHz tone at the input. It rises with the code and at the fast, hot corner, where no row judges it. The offset_mismatch stretch row misses at tt, on one sample of 16 (mean 5.3 mV, sigma 3.9 mV). Note that the nominal part at ff_hot already has 8.14 mV of offset, and that no mismatch sample was run away from tt.
 
 Stability
 ~~~~~~~~~
@@ -525,7 +529,7 @@ The tuning figures are the model's G of the t1 OTA at the tail currents that the
      - RTL and model, rutlaf
    * - logic_cases, cases run by that testbench (logic_bench.cases)
      - 64 at least
-     - 72
+     - 82
      - RTL and model, rutlaf
    * - reset_unknowns, outputs unknown after reset in Icarus (logic_reset.unknown_outputs)
      - 0
@@ -533,7 +537,7 @@ The tuning figures are the model's G of the t1 OTA at the tail currents that the
      - RTL, rutlaf
    * - reset_outputs, outputs that the reset test examined (logic_reset.outputs_checked)
      - 8 at least
-     - 12
+     - 15
      - RTL, rutlaf
    * - flow_violations, routing and electrical rule violations of cal_sar in the stock flow (flow.violations)
      - 0
@@ -541,14 +545,37 @@ The tuning figures are the model's G of the t1 OTA at the tail currents that the
      - routed layout, rutlaf
    * - flow_setup_slack, worst setup slack at the slow and fast corners with a 5% derate (flow.setup_slack_ns, ns)
      - 0 at least
-     - 9154.41
+     - 9154.23
      - routed layout, rutlaf
    * - flow_hold_slack, worst hold slack at the slow and fast corners with a 5% derate (flow.hold_slack_ns, ns)
      - 0 at least
-     - 0.117
+     - 0.124
      - routed layout, rutlaf
 
 signoff judges the logic and flow rows once and reports them at tt, because no analog corner bears on them.
+
+The re-tune rows are the project's own and judge the model alone (doc/model.rst, Re-tune testbench). Its parameters come from OTA and bias runs at 0 C, 27 C and 70 C and at 1.08 V, 1.2 V and 1.32 V that the bench makes itself at the typical process, with the core extracted for the node capacitors.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 20 15 15
+
+   * - Row (figure)
+     - Limit
+     - Value
+     - Source, run
+   * - retune_walk, largest cutoff error from 10 kHz over the temperature ramps and supply steps with the re-tune on (model_retune.walk_pct, %)
+     - 5 at most
+     - 3.15
+     - model, rutlaf
+   * - retune_walk_stretch, the same walk (model_retune.walk_pct, %)
+     - 2.5 at most, stretch
+     - **missed**, 3.15
+     - model, rutlaf
+   * - retune_limit_cycles, codes of 64 at which any of the last 8 of 16 pairs at retune 01 moved the code (model_retune.limit_cycles)
+     - 0
+     - 0
+     - model, rutlaf
 
 Curves
 ------
@@ -604,3 +631,5 @@ What was not run
 - The mismatch rows ran at tt only, and the drift was measured at tt only, with a constant iref.
 - Only the core is drawn. The bias block, vcm_ref, the replica, the comparator and the buffer are simulated as schematics, and the three loop testbenches hold no layout.
 - No ADC that empties its capacitor before each window, and no supply current with en low, was simulated in the sign-off.
+- No re-tune pair has run on transistors: retune is tied to 00 and the clock-loss input low at the top level, and the step scale, vthr's hold, the replica groups' steering and the clock-loss detector are not built. The re-tune's figures are the model's and the logic testbench's, at tt only, and the power with the re-tune on is not measured.
+- The 2.5 kHz range is not built.

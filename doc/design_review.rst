@@ -59,7 +59,7 @@ Findings R1 to R9
      - Three 16-sample rows at three corners would take 33 min of CI.
      - none
      - Sample rows run at the typical corner only.
-     - A whole run of .ci/run on a clean clone of commit bb28e28 took about 40 minutes on 8 cores, which is over the 30 minutes aimed at: 263 s for the core's sign-off, 1947 s for the filter's rows and 173 s for its three planted faults, with six corners and 16 samples at tt. The run at cb8caa1, before the model, logic and flow testbenches existed, took about 29 minutes, and the run at cf805f5 took about 54 minutes while another sign-off run shared the machine. The restart testbench, the longest run, started about 17 minutes into the filter's rows, after every cal run, and ran mostly alone for its last minutes (14.5 minutes in all). The testbenches keep ngspice's usual trtol and stop the host's clock after 90 periods, which halved the time points of a cal run (doc/failures.rst). The first circuit's run took 11.6 minutes.
+     - ``.ci/run`` on a clean clone of commit a6d551a took 1695 s (28 minutes) on 8 cores, with the restart, core, sampler and filter configurations in three lanes side by side (doc/ci.rst, T2). Before that, a whole run of .ci/run on a clean clone of commit bb28e28 took about 40 minutes on 8 cores, which was over the 30 minutes aimed at: 263 s for the core's sign-off, 1947 s for the filter's rows and 173 s for its three planted faults, with six corners and 16 samples at tt. The run at cb8caa1, before the model, logic and flow testbenches existed, took about 29 minutes, and the run at cf805f5 took about 54 minutes while another sign-off run shared the machine. The restart testbench, the longest run, started about 17 minutes into the filter's rows, after every cal run, and ran mostly alone for its last minutes (14.5 minutes in all). The testbenches keep ngspice's usual trtol and stop the host's clock after 90 periods, which halved the time points of a cal run (doc/failures.rst). The first circuit's run took 11.6 minutes.
 
 Second reading
 --------------
@@ -195,7 +195,7 @@ The third review read the plan's third revision (Background re-tune, the 2.5 kHz
      - A re-tune testbench that walks temperature on transistors would run for about 42 minutes, and each 2.5 kHz deck about 14, on a CI that already took 40 to 53 minutes.
      - serious
      - The restart rows have their own configuration (signoff/restart.toml), which CI starts first on one core beside the filter's rows; the long walks run on the model (model_retune). The trials of the calibration's transient tolerance are in the README's section on CI time.
-     - CI_TIME_PLACEHOLDER
+     - ``.ci/run`` on a clean clone of commit a6d551a: 1695 s (28 minutes) on 8 cores, green, with each bench's core-minutes in the README and the lanes and attempts in doc/ci.rst. The re-tune testbench on transistors and the 2.5 kHz decks are not built, so they are not in this time.
    * - T3
      - A dead band centred on the decision point is lopsided about where a truncating search leaves the code, so pairs right after a search would move it with no drift.
      - moderate

@@ -206,7 +206,7 @@ Results
      - 0 at least
      - routed layout, extracted by the flow
 
-Every figure was printed at commit b4e9587 by ``make logic``, ``make reset`` and ``make flow``, which run the same benches as signoff's logic_bench, logic_reset and flow. At commit d4e0fed, before the rate took two equal samples, ``signoff sim signoff/rutlaf.toml BENCH --corner tt --samples 0`` printed the same case and output counts, and the same flow figures but for 0.117 ns of hold slack at fast and 0.276 ns at slow. The logic's rows have no analog corner, so signoff runs each bench once and reports it at tt. The whole sign-off has not been run on this logic. The planted fault tests/faults/comparator_level.patch, which clears the trial bit on cmp low, made all 82 cases fail when it was applied to a copy of the project at b4e9587 and the testbench was run with ``benches/logic/run bench``. signoff's own fault run has not been repeated on this logic.
+Every figure was printed at commit b4e9587 by ``make logic``, ``make reset`` and ``make flow``, which run the same benches as signoff's logic_bench, logic_reset and flow. At commit d4e0fed, before the rate took two equal samples, ``signoff sim signoff/rutlaf.toml BENCH --corner tt --samples 0`` printed the same case and output counts, and the same flow figures but for 0.117 ns of hold slack at fast and 0.276 ns at slow. The logic's rows have no analog corner, so signoff runs each bench once and reports it at tt. The CI run at commit a6d551a, whose logic is that of b4e9587, ran the whole sign-off on it: 82 cases with 0 failures, 15 outputs with 0 unknown, and the flow at 0 violations, 9154.23 ns of setup slack and 0.124 ns of hold slack, and its planted fault comparator_level was caught. The planted fault tests/faults/comparator_level.patch, which clears the trial bit on cmp low, made all 82 cases fail when it was applied to a copy of the project at b4e9587 and the testbench was run with ``benches/logic/run bench``. signoff's own fault run has not been repeated on this logic.
 
 The whole-circuit cal testbench (``signoff sim signoff/rutlaf.toml cal --corner tt --samples 0``, core extracted) was run on the tree of commit 7b37ecb, whose circuits, logic and cal testbench d4e0fed keeps, and on an unchanged copy of commit 1cb6096, before the new pins, side by side:
 
@@ -383,4 +383,4 @@ The routed block has 395 cells besides fill (49 flip-flops, 51 buffers and 30 in
 Not run
 -------
 
-The gate-level netlist has not been simulated, so the reset test and the testbench judge the RTL. The flow's GDS has had no DRC with the PDK's KLayout deck and no LVS (the flow's make lvs fails as installed), and its timing is the flow's own, not signoff's. The real-number model's output conductance and offsets were left at zero. The clock-loss detector exists only as the testbench's model, and the step scale and the vthr hold are not built, so in the whole circuit retune and clk_lost are tied low and no pair has run on transistors. The 2.5 kHz range is not in this logic, so the re-tune cases cover the 10 kHz range alone. No case starts a pair that falls due while the clock-loss flag is set. Of the whole-circuit testbenches whose instance lines changed with the new pins, only cal was run (at tt), and thd, noise, sampler, restart, drift and the model's filter_ac deck were not.
+The gate-level netlist has not been simulated, so the reset test and the testbench judge the RTL. The flow's GDS has had no DRC with the PDK's KLayout deck and no LVS (the flow's make lvs fails as installed), and its timing is the flow's own, not signoff's. The real-number model's output conductance and offsets were left at zero. The clock-loss detector exists only as the testbench's model, and the step scale and the vthr hold are not built, so in the whole circuit retune and clk_lost are tied low and no pair has run on transistors. The 2.5 kHz range is not in this logic, so the re-tune cases cover the 10 kHz range alone. No case starts a pair that falls due while the clock-loss flag is set. Every whole-circuit testbench whose instance lines changed with the new pins has since run in the CI run at commit a6d551a, and drift through ``make drift``; the sampler's failed first, on a name clash of the hold pin (doc/failures.rst).

@@ -90,4 +90,6 @@ The blocks now add up to 1.42% in squares against 1.91% for the whole. That is a
 
 Over all 16 samples of that run the calibrated cutoff lies within 9614 Hz to 10263 Hz (sigma 202 Hz, 2.04% of the mean 9917 Hz), so the f3db_mismatch row (9.5 kHz to 10.5 kHz) is met. The 1.3% aimed at is not reached, and the 2% stretch row (f3db_2pct_mismatch) misses with 6 of 16 outside 9.8 kHz to 10.2 kHz. The mean sits 0.8% below 10 kHz because the nominal part calibrates to code 31 (9923 Hz), a step below code 32 (10071 Hz).
 
-The DC gain spreads as well (cal.gain_1k_db from -6.99 dB to -5.51 dB, sigma 0.43 dB, against -6.12 dB nominal). The leapfrog's gain at low frequency is set by ratios of different OTAs' G, so the same core mismatch that spreads the cutoff moves it, and calibration, which scales every G together, cannot remove it. The gain rows are judged at the nominal corners only.
+The sign-off's 16 samples have since been redrawn. The cells added to the top level for the re-tune's pins take their own random values before the analog blocks, so at the same seeds every analog device draws new values (doc/failures.rst). In the CI run at commit a6d551a the calibrated cutoff lies within 9549 Hz to 10353 Hz over the 16 samples (sigma 218 Hz, 2.18% of the mean 9991 Hz), with codes 28 to 36, and 7 of 16 outside 9.8 kHz to 10.2 kHz. The row is met, with its worst sample 2.3 sigma from the lower limit. The new mean lies within 0.1% of 10 kHz, while the old one lay 0.8% below, so the offset of the mean seen before was largely the draw. The split above was made on the old draw and has not been rerun.
+
+The DC gain spreads as well (cal.gain_1k_db from -6.99 dB to -5.51 dB, sigma 0.43 dB, against -6.12 dB nominal, over the old draw; -7.01 dB to -5.19 dB, sigma 0.46 dB, over the new one). The leapfrog's gain at low frequency is set by ratios of different OTAs' G, so the same core mismatch that spreads the cutoff moves it, and calibration, which scales every G together, cannot remove it. The gain rows are judged at the nominal corners only.

@@ -359,7 +359,7 @@ It took 2 min 53 s (commit 687c9dc) and 3 min 51 s (commit f3eac0a, on a busier 
 Re-tune results
 ~~~~~~~~~~~~~~~
 
-The figures below are the model's, with its parameters from transistor runs (the core extracted, every other block from its schematic), from ``signoff sim signoff/rutlaf.toml model_retune --corner tt --samples 0 -j 1 --out build/sim/retune_5`` at commit f3eac0a. The same command at commit 687c9dc, before the logic's latest cal_sar was merged, printed the same figures.
+The figures below are the model's, with its parameters from transistor runs (the core extracted, every other block from its schematic), from ``signoff sim signoff/rutlaf.toml model_retune --corner tt --samples 0 -j 1 --out build/sim/retune_5`` at commit f3eac0a. The same command at commit 687c9dc, before the logic's latest cal_sar was merged, printed the same figures. The model_retune bench of the CI run at commit a6d551a printed them again, to the same digits (walk_pct 3.14599, walk_off_pct 18.6399, limit_cycles 0 over 1344 runs), in 169 s beside the other runs.
 
 .. list-table::
    :header-rows: 1

@@ -77,16 +77,16 @@ Wide-metal spacings                 no space under 0.66 um beside a wide    ``ma
 
 ``make rules`` runs ``scripts/layout_rules.py`` on the core. It takes its layer numbers from the kit's layer properties and measures LU.b (the greatest distance from N+ active outside an n-well to a contacted substrate tie) and the wide-metal spacings of the specification: 0.22 um beside Metal1 wider than 0.3 um, 0.24 um beside Metal2 to Metal5 wider than 0.39 um, both over a parallel run above 1 um, 0.6 um where width and run pass 10 um, and 5 um beside TopMetal2 wider than 5 um over a run above 50 um. It exits with 1 on a violation and with 2 when a file or a layer is missing. The core has no TopMetal2, which ``make rules`` declares with ``--unused TopMetal2``. ``make test`` runs its tests on small layouts built from ``tests/cases/layout_*.json``.
 
-The calibrated cutoff is the row f3db of ``signoff/core.toml``, measured by the cal testbench on the whole circuit with the core extracted and every other block as a schematic. You run one corner with ``signoff sim signoff/core.toml cal --corner CORNER --samples 0``, and the schematic of the core for comparison with ``--schematic`` added.
+The calibrated cutoff is the row f3db of ``signoff/core.toml``, measured by the cal testbench on the whole circuit with the core extracted and every other block as a schematic. You run one corner with ``signoff sim signoff/core.toml cal --corner CORNER --samples 0``, and the schematic of the core for comparison with ``--schematic`` added. The three extracted rows below are the core's sign-off in the CI run at commit a6d551a (``signoff run signoff/core.toml``). The schematic row is ``signoff sim signoff/core.toml cal --corner tt --samples 0 --schematic -j 1`` on the same circuits, run on its own.
 
 ==========  ================  ===========  =========  ==================  =========
 Corner      Core              f3db (Hz)    Ripple     Attenuation at      f3db at
                                            (dB)       30 kHz (dB)         code 32 (Hz)
 ==========  ================  ===========  =========  ==================  =========
-tt          extracted         9833         0.21       62.4                9982
-ss_cold     extracted         9919         0.30       61.7                10066
-ff_hot      extracted         9769         0.35       63.0                9906
-tt          schematic         9954         0.30       61.5                10101
+tt          extracted         9923         0.20       60.7                10071
+ss_cold     extracted         10003        0.14       60.1                10146
+ff_hot      extracted         9866         0.43       61.2                10011
+tt          schematic         10048        0.11       59.8                10197
 ==========  ================  ===========  =========  ==================  =========
 
 The row requires 9500 Hz to 10500 Hz. The extracted wiring adds 91 fF to 188 fF to the nodes ``v1`` to ``v5`` (``v3`` is the largest, because it runs down the spine from the upper channel to the lower one), 30 fF to each OTA's ``nd`` and 7 fF to 10 fF to its other inner nodes. The replica keeps the estimated loads, so the calibrated cutoff of the extracted core is 1.2% lower at tt than that of its schematic.
