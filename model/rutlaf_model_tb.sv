@@ -161,15 +161,9 @@ module rutlaf_model_tb;
     frequency = low * $pow(high / low, $ln(gain_low / target) / $ln(gain_low / gain_high));
   endtask
 
-  // Run the search from en, as the host does
+  // Run the search from en, as the host does, and hold the code it found
   task automatic calibrate(output int found);
-    hold = 1'b0;
-    en = 1'b0;
-    #(20e3);
-    en = 1'b1;
-    for (int k = 0; k < MOST_CLOCKS && !done; k++) @(posedge clk);
-    if (!done) $fatal(1, "model: done did not rise within %0d clock periods", MOST_CLOCKS);
-    found = code;
+    start_up(found);
     hold = 1'b1;
     held_code = code;
   endtask

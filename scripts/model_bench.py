@@ -389,13 +389,20 @@ def make_parameters(folder, header, netlist):
     return path
 
 
-def main():
+def signoff_run_place(bench):
+    """The run folder, header and netlist that the sign-off gives a command bench, or None with a message."""
     try:
-        folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+        return pathlib.Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     except KeyError as missing:
-        print(f"model: {missing} is not set; run this through signoff sim or signoff run", file=sys.stderr)
+        print(f"{bench}: {missing} is not set; run this through signoff sim or signoff run", file=sys.stderr)
+        return None
+
+
+def main():
+    place = signoff_run_place("model")
+    if place is None:
         return 2
+    folder, header, netlist = place
     try:
         progress(f"corner {os.environ.get('SIGNOFF_CORNER', '?')} in {folder}")
         parameters = make_parameters(folder, header, netlist)

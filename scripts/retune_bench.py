@@ -3,7 +3,6 @@
 
 import concurrent.futures
 import math
-import os
 import pathlib
 import re
 import subprocess
@@ -302,12 +301,10 @@ class Cutoffs:
 
 
 def main():
-    try:
-        folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    except KeyError as missing:
-        print(f"model_retune: {missing} is not set; run this through signoff sim or signoff run", file=sys.stderr)
+    place = model_bench.signoff_run_place("model_retune")
+    if place is None:
         return 2
+    folder, header, netlist = place
     started = time.monotonic()
     try:
         figures = bench(folder, pathlib.Path(header).read_text(), netlist)

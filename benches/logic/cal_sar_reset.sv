@@ -74,6 +74,14 @@ module cal_sar_reset;
       $fatal(1, "logic_reset: %s", what);
   endtask
 
+  // Take en low 10 us after the last step and check the outputs 1 ns later
+  task automatic drop_en(input string when);
+    #(10us);
+    en = 1'b0;
+    #1;
+    check(when);
+  endtask
+
   // Give the logic a number of whole clock periods, high half first
   task automatic clock(input int periods);
     repeat (periods) begin
@@ -117,20 +125,14 @@ module cal_sar_reset;
     clock(30);
     if (run !== 1'b1 || code === 6'b100000)
       report_setup("the search did not start");
-    #(10us);
-    en = 1'b0;
-    #1;
-    check("1 ns after en fell mid-search, clock stopped");
+    drop_en("1 ns after en fell mid-search, clock stopped");
 
     // Run a whole search to done, stop the clock, and clear again
     en = 1'b1;
     clock(90);
     if (done !== 1'b1 || code !== 6'b000000)
       report_setup("the search did not end at code 0");
-    #(10us);
-    en = 1'b0;
-    #1;
-    check("1 ns after en fell after done, clock stopped");
+    drop_en("1 ns after en fell after done, clock stopped");
     #(1ms);
     check("1 ms later");
 
@@ -141,10 +143,7 @@ module cal_sar_reset;
     clock(150);
     if (done !== 1'b1 || hold !== 1'b1 || step_low !== 1'b1 || rep_on !== 1'b1)
       report_setup("no re-tune pair 150 periods after en");
-    #(10us);
-    en = 1'b0;
-    #1;
-    check("1 ns after en fell inside a pair, clock stopped");
+    drop_en("1 ns after en fell inside a pair, clock stopped");
 
     // Enter a pair again, raise clk_lost as the stopped clock does, and clear with the flag set
     #(10us);
@@ -157,10 +156,7 @@ module cal_sar_reset;
     #1;
     if (hold !== 1'b0 || rep_on !== 1'b0 || az !== 1'b1)
       report_setup("clk_lost did not park the pair");
-    #(10us);
-    en = 1'b0;
-    #1;
-    check("1 ns after en fell with clk_lost high");
+    drop_en("1 ns after en fell with clk_lost high");
     #(1ms);
     check("1 ms later, clk_lost still high");
 
