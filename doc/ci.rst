@@ -36,7 +36,9 @@ rutlaf (lane 3, 57 runs, the faults' 13)        1677 s
 The whole run                                   1695 s
 ==============================================  ==========
 
-The processes used 193 CPU-minutes (``time``'s user time). The filter's lane sets the wall time. Its runs began with eleven runs on the eight cores and ended with its planted faults, which take about 100 s at two or three runs at a time.
+The run at commit 5ccf652, whose changes since a6d551a share testbench code without changing what it does, printed the same figures in every configuration in 1656 s (restart 1112 s, core 360 s, sampler 612 s, rutlaf 1636 s).
+
+The processes of the run at a6d551a used 193 CPU-minutes (``time``'s user time). The filter's lane sets the wall time. Its runs began with eleven runs on the eight cores and ended with its planted faults, which take about 100 s at two or three runs at a time.
 
 Each bench's core-minutes, as CI printed them, are in the README. They are each run's wall time, so they count a little more than the CPU used while eleven runs shared the cores. The cal runs take 143 of the 238, the thd runs 31, the sampler 29 and the restart 19.
 

@@ -143,7 +143,7 @@ With en low every block is off. The five filter nodes and vout are held at vdd t
 Results
 -------
 
-Every figure below was printed by one CI run, ``.ci/run`` on a clean clone of commit a6d551a, whose circuits, testbenches, model and logic are those that this datasheet describes. Four sign-off runs inside it made the figures:
+Every figure below was printed by one CI run, ``.ci/run`` on a clean clone of commit a6d551a, whose circuits, model and logic are those that this datasheet describes. The run at 5ccf652, after some testbench code was shared, printed the same figures. Four sign-off runs inside the run at a6d551a made the figures:
 
 ==========  ==========================================  ===========================================
 Run         Command                                     Verdict

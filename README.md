@@ -24,7 +24,7 @@ The datasheet, doc/datasheet.rst, is the guide for using the IP. It gives the po
 
 ## Results
 
-The figures below are the worst over the corners that each row is judged at. They were printed by one CI run, `.ci/run` on a clean clone of commit a6d551a, whose circuits, testbenches, model and logic are those of this commit. Inside it, `signoff run` of signoff/rutlaf.toml, signoff/core.toml, signoff/restart.toml and signoff/sampler.toml all ended SIGNOFF PASS, and the three planted faults of the filter and the one of the core were caught. The corners are tt, ss_cold and ff_hot and the project's own ff_cold, tt_cold_smallcap and tt_hot_largecap, defined in signoff/rutlaf.toml. The 16 mismatch samples are a new draw since the CI run at bb28e28, because the cells added for the re-tune's pins take their own random values first (doc/failures.rst); every figure at a corner is as it was.
+The figures below are the worst over the corners that each row is judged at. They were printed by one CI run, `.ci/run` on a clean clone of commit a6d551a, whose circuits, model and logic are those of this commit. The run at 5ccf652, after the model and reset testbenches and the two model benches shared some of their code, printed the same figures in 1656 s. Inside the run at a6d551a, `signoff run` of signoff/rutlaf.toml, signoff/core.toml, signoff/restart.toml and signoff/sampler.toml all ended SIGNOFF PASS, and the three planted faults of the filter and the one of the core were caught. The corners are tt, ss_cold and ff_hot and the project's own ff_cold, tt_cold_smallcap and tt_hot_largecap, defined in signoff/rutlaf.toml. The 16 mismatch samples are a new draw since the CI run at bb28e28, because the cells added for the re-tune's pins take their own random values first (doc/failures.rst); every figure at a corner is as it was.
 
 The source column says what was simulated. "Extracted core" is the whole circuit with the core as drawn and extracted (wiring capacitance), every other block as its schematic with junction areas and estimated wire loads, and the calibration logic co-simulated in Icarus. "Schematic" is one block's testbench on its schematic. "Model" is the real-number model (doc/model.rst), with its parameters made from block simulations in the same run. "RTL" is cal_sar in Icarus, and "routed layout" is cal_sar after the stock OpenROAD flow, timed by the flow itself (doc/logic.rst).
 
