@@ -81,7 +81,7 @@ If clk stops between the rise of en and done, one integration window is stretche
 Recalibration
 ~~~~~~~~~~~~~
 
-Calibration removes the spread of process, supply and temperature present at start-up, and the code is then held. The cutoff moves when the temperature or the supply moves afterwards. In weak inversion each G is its held tail current over n UT, and UT grows with temperature, while the uncascoded PMOS load mirrors make G follow the supply. Calibrate again (en low, then high, with clk running until done) whenever the temperature has moved by more than 10 K or the supply by more than 100 mV since the last calibration. The drift with the code held, measured with the core extracted, is recorded in doc/drift.rst together with the reason for those two bounds.
+Calibration removes the spread of process, supply and temperature present at start-up, and the code is then held. The cutoff moves when the temperature or the supply moves afterwards. In weak inversion each G is its held tail current over n UT, and UT grows with temperature, while the uncascoded PMOS load mirrors make G follow the supply. Calibrate again (en low, then high, with clk running until done) whenever the temperature has moved by more than 10 K or the supply by more than 100 mV since the last calibration. These bounds limit each drift to about 3%, and the two add. The specification's 9.5 kHz to 10.5 kHz is met at the temperature and supply of the last calibration, and a move inside these bounds can take the cutoff outside it. A part calibrated at 27 C and 1.2 V and then run at 37 C and 1.30 V falls below 9.5 kHz. The drift with the code held, measured with the core extracted, is recorded in doc/drift.rst together with the reason for those two bounds.
 
 Background re-tune
 ~~~~~~~~~~~~~~~~~~

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design started (findings R1 to R9), a second reading of the plan and the specification found five more cases (C1 to C5), and the second review of the first circuit and the plan's second revision found twelve (D1 to D6 and P1 to P6). The third review, of the plan's third revision, found ten (T1 to T10). Each row below gives the failing case as it was found, its severity, what the design does about it, and the testbench or run that covers it. A run that has not been made yet is marked so. Figures are from the schematic unless a row says that the core was extracted.
+The plan was reviewed before design started (findings R1 to R9), a second reading of the plan and the specification found five more cases (C1 to C5), and the second review of the first circuit and the plan's second revision found twelve (D1 to D6 and P1 to P6). The third review, of the plan's third revision, found ten (T1 to T10), and one finding came later (L1). Each row below gives the failing case as it was found, its severity, what the design does about it, and the testbench or run that covers it. A run that has not been made yet is marked so. Figures are from the schematic unless a row says that the core was extracted.
 
 Findings R1 to R9
 -----------------
@@ -119,7 +119,7 @@ Second review
    * - D2
      - With the code held after calibration the cutoff falls about 0.29% per kelvin, so 5% is lost after about 15 K.
      - serious for the product
-     - doc/drift.rst records the drift of the drawn core and a recalibration rule (after 10 K or 100 mV). The datasheet carries the rule to you.
+     - doc/drift.rst records the drift of the drawn core and a recalibration rule (after 10 K or 100 mV), which limits each drift to about 3% but not their sum (L1). The datasheet carries the rule to you.
      - ``make drift`` (core extracted, code 31 calibrated at tt): 10770 Hz at 0 C, 9924 Hz at 27 C, 8859 Hz at 70 C.
    * - D3
      - G moves 5.8% from 1.08 V to 1.32 V at a held code, because the PMOS load mirrors are not cascoded.
@@ -236,3 +236,21 @@ The third review read the plan's third revision (Background re-tune, the 2.5 kHz
      - minor
      - retune_power is judged at retune 10, and the datasheet states the figure at 01.
      - Due with the re-tune on transistors (retune_power).
+
+Later finding
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - Calibrated at 27 C and 1.2 V, then run at 37 C and 1.30 V, the cutoff falls below 9.5 kHz.
+     - serious for the product
+     - The rule's bounds no longer claim the window.
+     - Not run by a bench.

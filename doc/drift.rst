@@ -34,11 +34,11 @@ The cutoff falls with temperature by 0.31% per kelvin below 27 C and 0.25% per k
 Recalibration rule
 ------------------
 
-Calibrate again (en low, then high, with clk running until done) whenever the temperature has moved by more than 10 K, or the supply by more than 100 mV, since the last calibration. Either change moves the cutoff by about 3% at most, which with the calibration's own spread keeps it within the specification's 9.5 kHz to 10.5 kHz. A change of 15 K to 18 K alone takes the nominal part outside it.
+Calibrate again (en low, then high, with clk running until done) whenever the temperature has moved by more than 10 K, or the supply by more than 100 mV, since the last calibration. Either change alone moves the cutoff by about 3%, and the two add. These bounds therefore do not keep the cutoff within the specification's 9.5 kHz to 10.5 kHz. A part calibrated at 27 C and 1.2 V and then run at 37 C and 1.30 V falls below 9.5 kHz, as does one calibrated at ss_cold and then run at 10 C and 1.18 V. A change of 15 K to 18 K alone takes the nominal part outside it.
 
 The background re-tune (retune set to 01, 10 or 11) is meant to replace this rule. It is built in the logic and in the real-number model, where it held the cutoff within 3.15% of 10 kHz over a ramp of 0 C to 70 C and back against 18.64% with the code held (doc/model.rst, Re-tune results). It is not yet on transistors: the top level ties retune to 00, so the rule above stands for the circuit as built.
 
 Not run
 -------
 
-The drift was run at tt only, with no mismatch sample, and with a constant iref. A real iref that follows temperature changes the figures by its own coefficient. The temperature and the supply were not changed together. The replica, bias block, vcm_ref, comparator and buffer are not drawn, so only the core is extracted.
+The drift was run at tt only, with no mismatch sample, and with a constant iref. A real iref that follows temperature changes the figures by its own coefficient. The drift bench did not change the temperature and the supply together. The two combined cases in the recalibration rule come from a whole-circuit run (core extracted, cal_sar in the loop, code held after calibration) that is not one of the project's benches; it was not repeated here and gives no figure. The replica, bias block, vcm_ref, comparator and buffer are not drawn, so only the core is extracted.
