@@ -66,6 +66,9 @@ Each attempt below names its run. Times are wall-clock on this machine's 8 cores
    * - The sampled_response row in a configuration of its own, after the core's on lane 2 (commit a6d551a)
      - ``.ci/run`` on a clean clone: 1695 s in all. The sampler's three runs ran from 388 s to 997 s beside the others, and the filter's lane ended at 1677 s, 173 s sooner than with the sampler among its rows. The restart took 1132 s against 940 s, because it shared the cores with more runs for longer.
      - Kept.
+   * - The same lanes on 26 December, with no change to any circuit or bench (commit f07e4b5)
+     - ``.ci/run`` on a clean clone: 2801 s and red. The restart took 1798 s, core 598 s and the filter's lane 2773 s, and the sampler's three runs passed their 15-minute time-outs. Every bench took 1.6 to 1.9 times its core-minutes at a6d551a (doc/failures.rst, Time-outs on a slower machine).
+     - Lanes kept; every configuration now sets patience = 2, doubling each time-out.
    * - reltol 1e-3 for the calibration's transient, the held-code AC left as it is (an earlier attempt, recorded in doc/failures.rst under Whole-circuit runs past their time-out under load)
      - About twice as fast and every figure at tt unchanged, but at ss_cold with the core extracted the run stopped with a timestep too small at 216.7 us, with trouble at iref, before iref had its 1 pF.
      - Not kept.

@@ -60,7 +60,7 @@ Block records, the crossings (doc/crossings.rst), the drift at a held code (doc/
 
 ## CI time
 
-The CI run above took 1695 s (28 minutes) on 8 cores: 18 s before the sign-off (tools, build, tests, layout rules) and 1677 s for the sign-off, in which three lanes ran side by side: the restart (1132 s) on one core, the core's sign-off (388 s) and then the sampler's (609 s) on three, and the filter's rows with their planted faults (1677 s) on seven. The processes used 193 CPU-minutes in all. Each bench's time, printed by CI from the runs' own logs (scripts/bench_times.py), is below. A run's minutes are its wall time, so while eleven runs shared the eight cores in the first minutes they count somewhat more than the CPU it used. doc/ci.rst gives the lanes and every attempt to shorten the run, kept or not.
+The CI run above took 1695 s (28 minutes) on 8 cores: 18 s before the sign-off (tools, build, tests, layout rules) and 1677 s for the sign-off, in which three lanes ran side by side: the restart (1132 s) on one core, the core's sign-off (388 s) and then the sampler's (609 s) on three, and the filter's rows with their planted faults (1677 s) on seven. The processes used 193 CPU-minutes in all. Each bench's time, printed by CI from the runs' own logs (scripts/bench_times.py), is below. A run's minutes are its wall time, so while eleven runs shared the eight cores in the first minutes they count somewhat more than the CPU it used. doc/ci.rst gives the lanes and every attempt to shorten the run, kept or not. On 26 December the same benches took 1.6 to 1.9 times as long on this machine, and the run at f07e4b5 took 2801 s and failed on the sampler's time-outs, so every configuration now doubles its time-outs (doc/failures.rst, Time-outs on a slower machine).
 
 | Sign-off | Bench | Runs | Core-minutes |
 |---|---|---|---|
