@@ -180,7 +180,7 @@ Restart testbench past its time-out
    The restart testbench (11.4 ms of the whole circuit with the eight-cell replica) had not finished after the 20 minutes that the sign-off gave it, beside seven other runs, and a run of it alone (``signoff sim signoff/rutlaf.toml restart --corner tt --samples 0``) took about 33 minutes. That lone run met all four rows (4 searches, 76 cycles, code step 0, 9923.1 Hz). The cause is the one of the previous entry. With xtrtol at 7 and the rising supply, the same command at commit 7a11625 took 30981 time points and finished its transient in 18.7 minutes beside four to seven other runs, and it met the four rows with the same figures (4 searches, 76 cycles, code step 0, 9923.09 Hz). The time points are spread evenly over the four searches, so the run cannot be much shorter while it holds them, and its time-out is now 30 minutes, the most the sign-off allows.
 
 Time-outs on a slower machine
-   ``.ci/run`` on a clean clone of commit f07e4b5, whose only change from 4f3c46a is in the documents, failed in 2801 s on 26 December. The sampler's three runs at tt, ss_cold and ff_hot each had not finished after their 15 minutes, so sampled_response had no figure, and the restart ended 8 s short of its 30-minute time-out. The same benches took 1.6 to 1.9 times the core-minutes of the run at a6d551a (cal 202.3 against 126.4, thd 49.6 against 31.4, model 6.2 against 3.2), and the model at tt alone (``signoff sim signoff/rutlaf.toml model --corner tt --samples 0``) took 62 s, as long as each of its six runs had taken beside ten others in that CI run, so the machine itself ran slower. Nothing in the circuits or benches had changed. Each configuration now sets patience = 2, which doubles every bench's time-out, so the restart may take 60 minutes and each sampler run 30. CI's own limit of 90 minutes a configuration is unchanged.
+   ``.ci/run`` on a clean clone of commit f07e4b5, whose only change from 4f3c46a is in the documents, failed in 2801 s on 26 December. The sampler's three runs at tt, ss_cold and ff_hot each had not finished after their 15 minutes, so sampled_response had no figure, and the restart's run took 1790 s of its 30-minute time-out. The same benches took 1.6 to 1.9 times the core-minutes of the run at a6d551a (cal 202.3 against 126.4, thd 49.6 against 31.4, model 6.2 against 3.2), and the model at tt alone (``signoff sim signoff/rutlaf.toml model --corner tt --samples 0``) took 62 s, as long as each of its six runs had taken beside ten others in that CI run, so the machine itself ran slower. Nothing in the circuits or benches had changed. Each configuration now sets patience = 2, which doubles every bench's time-out, so the restart may take 60 minutes and each sampler run 30. CI's own limit of 90 minutes a configuration is unchanged.
 
 Settings moved out of the file that scripts read
    When the restart rows moved into signoff/restart.toml, the cells and simulator options that both configurations use moved into signoff/common/filter.toml, which each includes. The block runner (benches/blocks/run) read the simulator options from signoff/rutlaf.toml's own [spice] table, and the mismatch split took its corner from the one file named by include, so both would have stopped with a missing key. This was found by reading the two scripts before either ran. Both now read the configuration through scripts/configuration.py, which adds the included files as signoff does, and its tests load both configurations.
